@@ -1,0 +1,84 @@
+.subckt lumquad_loop vdd vss vdig vcm iref v1 v2 v3 bp bpn bp_sense bpn_sense y zn1 rst_n
++ code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q
+
+* BIAS
+xbias vdd vss iref vbn vbnc vbp vbpc vbn_unit bias_mirror
+
+* CONVEYOR AND OTA
+* y is both the conveyor's Y input and its ZP1 output; xp is bp, xn is bpn.
+xconveyor vdd vss vcm y bp bpn bp_sense bpn_sense y zn1 vbn vbnc vbp vbpc dxccii
+xota vdd vss y zn1 bp tail ota
+xdac vdd vss tail vbn vbn_unit
++ code_on0 code_on1 code_on2 code_on3 code_on4 code_on5 code_on6
++ code_off0 code_off1 code_off2 code_off3 code_off4 code_off5 code_off6 tail_dac
+
+* PASSIVES
+* Four MIM units of 12.5 pF each; top plates on the high-impedance nodes y and zn1.
+xc2a y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc2b y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc2c y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc2d y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1a zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1b zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1c zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1d zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+* 10 kOhm at typical: 0.96 kOhm of heads plus 0.995 kOhm/um of 0.35 um body
+xr1 bpn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.09
+
+* COMPARATOR
+xcomparator vdd vss bp bpn cmp_clk_buffered cmp_q_raw strongarm
+xclock_gate cmp_clk vss vss vdig vdig cmp_clk_buffered sky130_fd_sc_hd__clkbuf_1
+xdecision_buffer cmp_q_raw vss vss vdig vdig cmp_q sky130_fd_sc_hd__buf_1
+
+* CODE INVERTERS
+xcode_inv0 code0 vss vss vdig vdig code_off0 sky130_fd_sc_hd__inv_1
+xcode_inv1 code1 vss vss vdig vdig code_off1 sky130_fd_sc_hd__inv_1
+xcode_inv2 code2 vss vss vdig vdig code_off2 sky130_fd_sc_hd__inv_1
+xcode_inv3 code3 vss vss vdig vdig code_off3 sky130_fd_sc_hd__inv_1
+xcode_inv4 code4 vss vss vdig vdig code_off4 sky130_fd_sc_hd__inv_1
+xcode_inv5 code5 vss vss vdig vdig code_off5 sky130_fd_sc_hd__inv_1
+xcode_inv6 code6 vss vss vdig vdig code_off6 sky130_fd_sc_hd__inv_1
+xcode_buf0 code_off0 vss vss vdig vdig code_on0 sky130_fd_sc_hd__inv_1
+xcode_buf1 code_off1 vss vss vdig vdig code_on1 sky130_fd_sc_hd__inv_1
+xcode_buf2 code_off2 vss vss vdig vdig code_on2 sky130_fd_sc_hd__inv_1
+xcode_buf3 code_off3 vss vss vdig vdig code_on3 sky130_fd_sc_hd__inv_1
+xcode_buf4 code_off4 vss vss vdig vdig code_on4 sky130_fd_sc_hd__inv_1
+xcode_buf5 code_off5 vss vss vdig vdig code_on5 sky130_fd_sc_hd__inv_1
+xcode_buf6 code_off6 vss vss vdig vdig code_on6 sky130_fd_sc_hd__inv_1
+
+* RESET CLAMPS
+* The loop has a second DC state with y near 0 V and the followers off, so y and zn1 are held at vcm
+* until reset is released. Small switches keep charge injection well below 1 mV on 50 pF.
+xreset_inv rst_n vss vss vdig vdig rst sky130_fd_sc_hd__inv_1
+xreset_buf rst vss vss vdig vdig rst_nb sky130_fd_sc_hd__inv_1
+xclamp_yn y rst vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_yp y rst_nb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_zn zn1 rst vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_zp zn1 rst_nb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LATCH RELEASE
+* With y near 0 V the followers cut off and the ZP1 sink holds y down, a second DC state. When bp sits
+* below the sense threshold, the weak pull-up wins, release_gate rises and the follower device lifts y.
+* In normal operation release_gate sits near 0 V, so the lift device is off by about 0.9 V of VGS.
+xrelease_pullup release_gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.15 uA
+xrelease_sense release_gate bp vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA at bp = vcm
+xrelease_lift vdd release_gate y vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the 20 uA sink
+
+* WIRE ESTIMATES
+cw_y y vss 20f
+cw_zn1 zn1 vss 20f
+cw_bp bp vss 30f
+cw_bpn bpn vss 30f
+cw_tail tail vss 10f
+cw_v3 v3 vss 20f
+cw_vcm vcm vss 30f
+cw_clk cmp_clk_buffered vss 5f
+.ends lumquad_loop
+
+* The IP. lumquad_loop leaves the feedback inputs, y and zn1 free so that benches can open a loop or
+* hold the operating point; here they are closed as in silicon.
+.subckt lumquad_core vdd vss vdig vcm iref v1 v2 v3 bp bpn rst_n
++ code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q
+xloop vdd vss vdig vcm iref v1 v2 v3 bp bpn bp bpn y zn1 rst_n
++ code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q lumquad_loop
+.ends lumquad_core
