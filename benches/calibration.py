@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from measure.bandpass import f0_q  # noqa: E402
-from measure.lock import lock  # noqa: E402
+from measure.lock import NotLocked, lock  # noqa: E402
 from measure.table import MeasureError, read_wrdata  # noqa: E402
 
 TONE = 318e3
@@ -54,7 +54,13 @@ ngspice("search", ["filter_core.spice", "cosim.spice"], "\n".join([
     "wrdata search.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)",
     ".endc"]))
 trace = read_wrdata(RUN / "search.txt", 10)
-cycles, code = lock(trace[:, 0], trace[:, 1], trace[:, 2], trace[:, 3], [trace[:, 4 + bit] for bit in range(7)], SUPPLY)
+try:
+    cycles, code = lock(trace[:, 0], trace[:, 1], trace[:, 2], trace[:, 3], [trace[:, 4 + bit] for bit in range(7)], SUPPLY)
+except NotLocked as failure:
+    # A search that never locks is a result, not a broken run: it is scored as one cycle past the record,
+    # with whatever code the pins hold at the end.
+    print(f"note: {failure}")
+    cycles, code = CYCLES + 1, failure.code
 
 
 # BAND-PASS PEAK AGAINST CODE

@@ -8,8 +8,8 @@ lumquad output noise, 10 kHz to 3 MHz
 .include trim.spice
 
 .control
+* The integrated plot is the current one after the analysis.
 noise v(bp) vtone dec 50 10k 3meg
-setplot noise2
 let microvolts = onoise_total * 1e6
 echo vn_uvrms = $&microvolts
 .endc

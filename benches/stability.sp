@@ -4,28 +4,12 @@ lumquad conveyor loop stability by Tian's double injection
 .param p_voltage=0 p_current=0 n_voltage=0 n_current=0
 
 * FILTER WITH ITS LOOPS OPEN
-* The receiver fixture is rebuilt here around lumquad_loop, whose sense inputs are free, so that a probe
-* can sit between each conveyor output and its feedback input with every filter load in place.
-vsupply vdd 0 dc {vdd} ac {supply_ac}
-vlogic vdig 0 {vdig}
-vcommon vcm_source 0 0.9
-rcommon vcm_source vcm 100
-ireference vdd iref 5u
-rreference vdd iref 10meg
-vtone tone 0 dc 0.9 ac {tone_ac}
-rtone tone v3 100
-vreset reset_source 0 {vdig}
-rreset reset_source reset_in 50
-xreset_buffer reset_in 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_1
-xcore vdd 0 vdig vcm iref v3 bp bpn bp_sense bpn_sense rst_n code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q probed_core
-cnext_bp bp 0 0.5p
-cnext_bpn bpn 0 0.5p
-cnext_q cmp_q 0 5f
-.nodeset v(xcore.xloop.y)=0.9 v(xcore.xloop.zn1)=0.9
-
-.subckt probed_core vdd vss vdig vcm iref v3 bp bpn bp_sense bpn_sense rst_n code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q
-xloop vdd vss vdig vcm iref vss vcm v3 bp bpn bp_sense bpn_sense rst_n code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q lumquad_loop
-.ends probed_core
+* The receiver fixture with its sense inputs free, so that a probe sits between each conveyor output and
+* its feedback input with every filter load in place.
+.include receiver.spice
+* Band-pass excitation as in the receiver.
+.include held_core.spice
+xcore vdd 0 vdig vcm iref 0 vcm v3 bp bpn bp_sense bpn_sense rst_n code0 code1 code2 code3 code4 code5 code6 cmp_clk cmp_q held_core
 
 * PROBES
 * V(sense) = V(out) + v_inject, and i_inject flows into the sense side.
@@ -39,7 +23,8 @@ iprobe_n 0 bpn_sense dc 0 ac {n_current}
 
 * LOOP GAIN
 * Voltage ratio Tv = -V(out)/V(sense); current ratio Ti = i(out side)/i(sense side).
-* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2). The margin is read at the last unity crossing.
+* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2). The margin is read at the last unity crossing and
+* wrapped into -180 to 180 degrees, since the unwrapped phase may start a turn away.
 .control
 alterparam tone_ac = 0
 alterparam p_voltage = 1
@@ -55,7 +40,8 @@ let ti = i(vprobe_p)/(1 - i(vprobe_p))
 let tv = {$voltage_run}.tv
 let loop_p = (tv*ti - 1)/(tv + ti + 2)
 let gain_p = mag(loop_p)
-let phase_p = 180 + cph(loop_p)*180/pi
+let margin_p = 180 + cph(loop_p)*180/pi
+let phase_p = margin_p - 360*floor((margin_p + 180)/360)
 meas ac crossing_p when gain_p=1 fall=last
 meas ac pm_xp_deg find phase_p at=crossing_p
 
@@ -73,7 +59,8 @@ let ti = i(vprobe_n)/(1 - i(vprobe_n))
 let tv = {$voltage_run}.tv
 let loop_n = (tv*ti - 1)/(tv + ti + 2)
 let gain_n = mag(loop_n)
-let phase_n = 180 + cph(loop_n)*180/pi
+let margin_n = 180 + cph(loop_n)*180/pi
+let phase_n = margin_n - 360*floor((margin_n + 180)/360)
 meas ac crossing_n when gain_n=1 fall=last
 meas ac pm_xn_deg find phase_n at=crossing_n
 .endc

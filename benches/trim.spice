@@ -1,6 +1,7 @@
 * TRIM SEARCH
-* Successive approximation on the band-pass phase at 318 kHz: a leading output means f0 is high, so the
-* trial bit is dropped. The nearer of the two codes around the sign change is kept. A search that ends at
+* Successive approximation on the phase of y at 318 kHz: a leading phase means f0 is high, so the trial
+* bit is dropped. The start-up search nulls y too, because the comparator fires one follower delay after
+* the tone's crossing. The nearer of the two codes around the sign change is kept. A search that ends at
 * an end code without a sign change stops the run. Each analysis opens a new plot, so the search keeps its
 * state in variables, not vectors.
 .control
@@ -12,7 +13,7 @@ while $step ge 1
   alterparam code = $trial
   reset
   ac lin 1 318k 318k
-  let lead = ph(v(bp)/v(v3))
+  let lead = ph(v(xcore.y)/v(v3))
   if lead le 0
     set trim = $trial
   end
@@ -23,7 +24,7 @@ end
 alterparam code = $trim
 reset
 ac lin 1 318k 318k
-let lead = ph(v(bp)/v(v3))
+let lead = ph(v(xcore.y)/v(v3))
 set lead_low = "$&lead"
 if $trim lt 127
   let above = $trim + 1
@@ -31,7 +32,7 @@ if $trim lt 127
   alterparam code = $above
   reset
   ac lin 1 318k 318k
-  let lead = ph(v(bp)/v(v3))
+  let lead = ph(v(xcore.y)/v(v3))
   if $lead_low gt 0
     echo Error: the trim search ended at code 0 with the output still leading
   else

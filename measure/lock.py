@@ -5,6 +5,14 @@ import numpy as np
 from .table import MeasureError
 
 
+class NotLocked(MeasureError):
+    """The search never set locked; code is the one on the pins at the end of the record."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
+
+
 def edges(time, level, threshold, rising=True):
     """Times at which level crosses threshold, interpolated."""
     above = np.asarray(level) > threshold
@@ -47,7 +55,8 @@ def lock(time, clock, reset, locked, bits, supply, hold_cycles=4):
     quarter = np.median(np.diff(rising)) / 4 if len(rising) > 1 else 0
     seen = np.interp(rising + quarter, time, locked) > threshold
     if not seen.any():
-        raise MeasureError(f"locked never rose in {len(rising)} clock cycles after reset release")
+        raise NotLocked(f"locked never rose in {len(rising)} clock cycles after reset release",
+                        int(code_at(time, arrays[3:], threshold, time[-1:])[0]))
     first = int(np.argmax(seen))
     after = rising[first:] + quarter
     after = after[after < time[-1]]

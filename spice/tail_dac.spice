@@ -1,3 +1,4 @@
+* Typed out by tail_dac.py; edit that script, not this file.
 .subckt tail_dac vdd vss tail vbn vbn_unit code0 code1 code2 code3 code4 code5 code6 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6
 * The cells are switched at the drain, so codeb and vdd have no connection here.
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.bandpass import f0_q, fit_biquad
-from measure.lock import lock
+from measure.lock import NotLocked, lock
 from measure.table import MeasureError, read_wrdata
 from measure.thd import thd_percent
 
@@ -148,10 +148,11 @@ def test_code_moving_after_lock_fails():
         lock(time, clock, reset, locked, bits, 1.8)
 
 
-def test_never_locked_fails():
+def test_never_locked_fails_with_final_code():
     time, clock, reset, locked, bits = logic_trace(20, 40)
-    with pytest.raises(MeasureError):
+    with pytest.raises(NotLocked) as raised:
         lock(time, clock, reset, np.zeros_like(locked), bits, 1.8)
+    assert raised.value.code == 40
 
 
 def test_lock_without_hold_fails():
@@ -166,3 +167,47 @@ def test_lock_trace_garbled_fails():
         lock(time, clock, reset, locked, bits[:6], 1.8)
     with pytest.raises(MeasureError):
         lock(time[::-1], clock, reset, locked, bits, 1.8)
+
+
+# SETTLING
+
+from measure.settle import settle_time  # noqa: E402
+
+
+def settling_record(branch_time=3e-6, node_time=5e-6, latched=False):
+    time = np.linspace(0, 40e-6, 4001)
+    branch = 5e-6 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / (branch_time / 3)))
+    reference = np.full(time.shape, 0.9)
+    node = 0.9 - 0.5 * np.exp(-np.maximum(time - 1e-6, 0) / (node_time / 4))
+    if latched:
+        node = np.full(time.shape, 0.05)
+    return time, branch, node, reference
+
+
+def test_settle_of_known_record():
+    time, branch, node, reference = settling_record(branch_time=3e-6, node_time=8e-6)
+    found = settle_time(time, [branch], [node], reference, 1e-6)
+    # node: 0.5 exp(-t/2us) < 50 mV after 2us * ln 10 = 4.61 us; branch: 5 % after 1us * ln 20 = 3.0 us
+    assert found == pytest.approx(4.605e-6, abs=0.02e-6)
+
+
+def test_settle_takes_the_slower_in_both_orders():
+    time, fast, node, reference = settling_record(branch_time=3e-6, node_time=1e-6)
+    _, slow, _, _ = settling_record(branch_time=12e-6)
+    assert settle_time(time, [fast, slow], [node], reference, 1e-6) == settle_time(time, [slow, fast], [node], reference, 1e-6)
+    assert settle_time(time, [fast, slow], [node], reference, 1e-6) == pytest.approx(12e-6, abs=0.02e-6)
+
+
+def test_latched_state_fails():
+    time, branch, node, reference = settling_record(latched=True)
+    with pytest.raises(MeasureError):
+        settle_time(time, [branch], [node], reference, 1e-6)
+
+
+def test_settle_garbled_fails():
+    time, branch, node, reference = settling_record()
+    with pytest.raises(MeasureError):
+        settle_time(time, [branch[:-1]], [node], reference, 1e-6)
+    branch[5] = np.nan
+    with pytest.raises(MeasureError):
+        settle_time(time, [branch], [node], reference, 1e-6)

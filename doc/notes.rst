@@ -1,0 +1,53 @@
+Design notes
+============
+
+Each entry is a failure met while building the design, with its cause and the fix.
+
+Operating point in the second DC state
+--------------------------------------
+
+The first AC runs showed a band-pass peak of 0.36 near 530 kHz. The reset source had no DC value, so the
+operating point was taken with the reset clamps on, and the clamps loaded y and zn1. With the clamps
+released, ngspice then found the filter's second DC state (y near 0 V, the xp follower cut off, the ZP1
+sink holding y down). A .nodeset on y and zn1, on every conveyor node, and even on every node of the
+circuit taken from a solved operating point did not keep it out: direct Newton fails on the nearly
+floating integrator nodes, and gmin stepping pulls them to ground. A DC sweep of the reset source from
+asserted to released does reach the working state (y = 0.900 V at tt), so that state exists.
+
+Fix: the AC, noise and trim runs use ``benches/held_core.spice``, which holds y and zn1 at vcm through
+1 kOhm and 1 TH. The inductor is open at every analysed frequency and carries no noise. Each trim search
+fails the run when the hold carries more than 1 uA, which would mean the loop does not balance near vcm
+by itself. Transients open the hold and start from the reset clamps, as the silicon does.
+
+A latch-release device was added to the core as well. A weak pull-up and a sense device on bp turn on a
+source follower from vdd to y only when bp sits far below vcm, so the second state no longer holds in
+silicon. It did not cure ngspice's search, which is why the hold stays.
+
+Trim search lost its state
+--------------------------
+
+The first trim search kept its trial code in vectors. Each ``ac`` opens a new plot, so the vectors
+vanished and the search returned code 0 without error. The search now keeps its state in control
+variables and fails at an end code that shows no sign change.
+
+Follower lag moves the locked code
+----------------------------------
+
+The first whole-circuit run at tt (``signoff sim signoff/lumquad.toml calibration --corner tt``) locked
+at code 29 in 48 cycles, with f0 = 326.7 kHz and Q = 0.985, while the code whose peak lies nearest
+318 kHz was 26: 3 LSB of error against a limit of 1. An AC run at code 29 showed y's phase zero and peak
+both at 324.3 kHz, but bp lagging y by 34 mrad at 318 kHz (the xn side by 33 mrad), so the search nulled
+bp at 318.7 kHz while bp peaked at 326.2 kHz. The conveyor's design runs put the follower lag at 25 to
+37 mrad across corners, against a budget of 10 mrad, because 60 degrees of margin holds the follower's
+crossover near 15 MHz with the 0.5 pF rated load and 20 uA output stages.
+
+Fix: the comparator clock passes through 100 kOhm and 0.3 pF before the kit clock buffer, so the
+comparator fires about 20 ns after the tone's crossing, when y crosses. The deck trim searches null y's
+phase for the same reason.
+
+Output noise over the limit
+---------------------------
+
+The first noise run at tt gave 84.6 uV rms against 80 uV. The xp follower gave 54 uV of it: its pair ran
+at gm/Id of 10 (W=5 L=2) and its mirror loads had the same gm as the pair. The bias units also carried
+6.6 uA instead of 5 uA because of the kit's size binning (W=8 L=4 against a W=4 L=2 reference).
