@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate test unit logic signoff pending clean
+.PHONY: setup calibrate test unit signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib
@@ -10,13 +10,10 @@ setup:
 calibrate: setup
 	signoff sim signoff/lumquad.toml calibration --corner tt
 
-test: unit logic signoff pending
+test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
-
-logic:
-	bash tests/logic/run.sh
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

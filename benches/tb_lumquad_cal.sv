@@ -3,7 +3,7 @@
 module tb_lumquad_cal;
 
     localparam int  RESET_CODE   = 30;
-    localparam int  BASE_CURRENT = 13;
+    localparam int  BASE_CURRENT = 15;
     localparam int  LOCK_CYCLES  = 48;
     localparam real PERIOD       = 1.0e9 / 318.0e3;  // ns
     localparam real TONE_MV      = 40.0;             // bp - bpn amplitude at f0

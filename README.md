@@ -1,0 +1,60 @@
+# lumquad
+
+lumquad is a self-calibrating band-pass biquad for the low-IF channel of a narrowband sub-GHz receiver on
+SKY130. It centres at 318 kHz with Q near 1 and runs from 1.62 to 1.98 V over -40 to 85 C. The filter is
+the single-active-element universal biquad of "A Novel Mix-Mode Universal Filter Employing a Single Active
+Element and Minimum Number of Passive Components" (Faseehuddin et al., section 3.1): one dual-X current
+conveyor with a differential-input OTA (DXCCDITA), two grounded MIM capacitors and one poly resistor. At
+start-up a two-pass successive-approximation search sets the OTA's tail current, and so f0, against a
+318 kHz tone. The first pass decides on rising clock edges and the second on falling ones, and the code is
+their combination in 1/gm, so the comparator's offset and the BP-XN offset cancel.
+
+```
+  v3 (tone) --C1--+-- zn1 -------------(-)
+                  |                   [ OTA  gm(code) ]------+-- xp ------------------> bp
+  v1 (vss) --C2---+-- y   -------------(+)                   |
+                  |                                          |
+                  +--[ DXCCII  V(xp) = V(y), V(xn) = 2 vcm - V(y),        ]
+                     [         I(zp1) = I(xp) into y, I(zn1) = I(xn)      ]-- xn --+--> bpn
+                                                                                   R1
+  iref 5 uA --> bias mirror --> conveyor, OTA, 7-bit tail DAC               v2 (vcm)
+
+  clk --> search logic --> cmp_clk --> 21 ns RC delay --> StrongARM (bp against bpn) --> cmp_q
+                      \--> code[6:0] --> tail DAC          locked
+```
+
+f0 = sqrt(gm/(C1 C2 R1)) and Q = sqrt(C2/(gm C1 R1)), with R1 = 10 kOhm, C1 = C2 = 50 pF and gm = 100 uS at
+the typical code.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make calibrate` | installs the Python packages and runs the whole-circuit calibration at the typical corner, printing the locked code, f0 and Q |
+| `make test` | runs the measurement tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+The project needs `signoff`, the sign-off command installed on the development machines, together with
+ngspice 45, Icarus Verilog 13 and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` gives
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+list of open items in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a block: `dxccii`, `ota`, `tail_dac`, `bias_mirror`, `strongarm`, and the core `lumquad_core` |
+| `rtl/` | `lumquad_cal.sv`, the start-up search |
+| `benches/` | ngspice decks and the command benches that `signoff/lumquad.toml` registers |
+| `measure/` | f0 and Q from an AC sweep, THD, lock cycles and settling, in Python |
+| `tests/` | tests of the measurements, and the planted faults |
+| `doc/` | design review table and design notes |
+
+The blocks are hand-written SPICE, except `spice/tail_dac.spice`, which `spice/tail_dac.py` types out
+(127 repeated unit cells). The 16 replica DAC cells in `bias_mirror.spice` were typed out by a one-off
+script that is not kept.
