@@ -46,14 +46,16 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
    * - 6
      - The BP-XN offset budget left out 2 R1 dI of the ZN1 copy error.
      - blocks f0 across mismatch
-     - Large strong-inversion copies. Measured copy error sigma is 0.22 to 0.37 uA, above the 0.1 uA
-       budget (see the notes).
+     - Large strong-inversion copies in the first cut. Its conveyor Monte Carlo (60 samples a corner, run
+       while designing the block, outside CI) gave 0.22 to 0.37 uA sigma, above the 0.1 uA budget, and
+       the noise resize shortened the output devices (see the notes).
      - not yet covered (``model_mc``)
    * - 7
      - Follower lag at 318 kHz shifts the null: +1.6 to 2.5 % of f0.
      - blocks lock_code
-     - Lag measured 34 mrad at tt, above the 10 mrad budget. The comparator clock is delayed by about one
-       follower delay, so the search nulls y itself; zp2 and zn2 are left out.
+     - Lag measured 34 mrad at tt in the first cut and 26 mrad after the noise resize, above the 10 mrad
+       budget. The comparator clock is delayed by about one follower delay (100 kOhm and 0.3 pF), so the
+       search nulls y itself; zp2 and zn2 are left out.
      - ``calibration`` (code_error) at tt
    * - 8
      - zp2 tied to vcm sinks a quadrature copy into the vcm source.
@@ -63,7 +65,7 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
    * - 9
      - xp follower noise reaches bp unfiltered over the whole band.
      - degrades margin
-     - Larger xp pair current.
+     - xp pair at 20 uA a side with loads of lower gm (see the notes).
      - ``noise`` at every corner
    * - 10
      - With no tone both passes end at end codes and the mean would lock mid-range.

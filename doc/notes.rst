@@ -51,3 +51,15 @@ Output noise over the limit
 The first noise run at tt gave 84.6 uV rms against 80 uV. The xp follower gave 54 uV of it: its pair ran
 at gm/Id of 10 (W=5 L=2) and its mirror loads had the same gm as the pair. The bias units also carried
 6.6 uA instead of 5 uA because of the kit's size binning (W=8 L=4 against a W=4 L=2 reference).
+
+Fix: the conveyor was resized. The xp pair now runs at 20 uA a side (W=14 L=2, gm 0.24 mS) with four
+W=8 L=2 load units a side; every tail and sink unit is a reference-size W=4 L=2 device, so each carries
+the bias line's 5 uA; the pair cascodes take vbnc through a 180 kOhm and 5 pF low-pass; the output
+stages run at 9 uA. With the same benches (``noise``, ``stability``, ``power`` and ``calibration``
+through ``signoff sim``, schematic) the noise is 54 uV rms at tt, 44.5 uV at ss_cold and 65 uV at
+ff_hot, the phase margins 65 and 69 degrees at tt, the follower lag 26 mrad on xp at tt, and the power
+0.265 mW at tt. The whole-circuit search then locked at code 26, the ideal code, with f0 = 317.9 kHz.
+
+The shorter output and copy devices (L = 1 um) make the copy error larger than in the first cut, whose
+60-sample conveyor Monte Carlo already gave 0.22 to 0.37 uA sigma against the 0.1 uA budget. The
+mismatch row, which uses the model, will show what that costs.
