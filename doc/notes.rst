@@ -63,3 +63,20 @@ ff_hot, the phase margins 65 and 69 degrees at tt, the follower lag 26 mrad on x
 The shorter output and copy devices (L = 1 um) make the copy error larger than in the first cut, whose
 60-sample conveyor Monte Carlo already gave 0.22 to 0.37 uA sigma against the 0.1 uA budget. The
 mismatch row, which uses the model, will show what that costs.
+
+Comparator delay at the corners
+-------------------------------
+
+The comparator clock delay is a fixed RC, while the follower delay it stands for moves with the corner.
+In the CI run the search locked on the ideal code at tt, 1 LSB high at ff_hot and 2 LSB low at ss_cold
+(f0 = 312.6 kHz, 1.7 % low), where the delay is longest (high R and C) and the followers are fastest.
+The code-error limit applies at tt only, and f0 stays inside its limit at every corner, but a delay that
+tracks the follower, for example a replica of its output stage, would take this error out.
+
+Transient operating point of the THD deck
+-----------------------------------------
+
+The THD transient starts from an operating point with the reset clamps on. In the CI run ngspice reached
+it only by its transient fallback (signoff prints a note). The deck runs 38 us after the release and
+takes its THD from the last 8 periods, so the start does not reach the figure, but the fallback is noted
+here because a floating node would go unseen.

@@ -28,7 +28,33 @@ the typical code.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one `signoff run signoff/lumquad.toml` (the run that `.ci/run` makes), on
+the schematic netlists with estimated wire loads; no block is drawn yet, so no figure is extracted. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C,
+low R and C).
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| locked code against the ideal code (LSB) | at most 1, tt | 0 (26 against 26) | 2 (33 against 35) | 1 (17 against 16) |
+| calibrated f0 (kHz) | 302.1 to 333.9 | 317.9 | 312.6 | 320.3 |
+| Q at the calibrated code | 0.7 to 1.4 | 0.99 | 0.84 | 1.21 |
+| lock time (clock cycles) | at most 60 | 48 | 48 | 48 |
+| supply rejection at 318 kHz (dB) | at least 30 (stretch 40) | 38.7 | 37.8 | 38.9 |
+| THD, 20 mVpp at f0 (%) | at most 1 | 0.052 | 0.035 | 0.21 |
+| output noise, 10 kHz to 3 MHz (uV rms) | at most 80 | 54.1 | 44.5 | 65.1 |
+| analog power (mW) | at most 0.4, tt | 0.265 | | |
+| phase margin, xp / xn loop (deg) | at least 45 | 65.0 / 69.0 | 70.0 / 73.4 | 61.0 / 67.2 |
+| start-up settling (us) | at most 20 | 0.47 | 1.97 | 0.29 |
+| search logic testbench failures, unknown outputs | 0, 0 | 0, 0 | | |
+
+The noise figure comes from .noise with the comparator stopped, as it is after lock. The rows of the
+model (agreement with the transistors, f0 across mismatch) and of the search logic's OpenROAD flow are
+not built yet and stand in `signoff/pending`, with the layouts of the conveyor and the OTA. The code
+error at ss_cold is not a limit; it comes from the comparator clock delay, which is set for tt (see
+`doc/notes.rst`).
+
+`.ci/run` took 1152 s on 8 cores in a clean clone with an empty HOME, for the run that gave the table;
+the planted fault (comparator inputs swapped) took 582 s of it and was caught by the code-error row.
 
 ## Commands
 
