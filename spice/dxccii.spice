@@ -53,7 +53,7 @@ XNL2_0 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16
 XNL2_1 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNL2_2 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNL2_3 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNCC xn n_qg sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XNCC xn n_qg sky130_fd_pr__cap_mim_m3_1 W=28 L=28 $ Cc about 1.6 pF: R1 and 0.5 pF already add a pole near 25 MHz
 
 * XP OUTPUT STAGE AND ZP1 COPY
 * Copy and output are the same devices on the same gate, cascoded from the same vbpc, so both see one VDS.
@@ -108,7 +108,7 @@ XpZSN5_1 p_zs5_1 vbn p_zs5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16
 XpZSN5_2 p_zs5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * XN OUTPUT STAGE AND ZN1 COPY
-XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the xp stage
 XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnOC0 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XnOC1 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
