@@ -1,13 +1,20 @@
 .subckt dxccii vdd vss vcm y xp xn xp_sense xn_sense zp1 zn1 vbn vbnc vbp vbpc
+* vbp is not used here; the port keeps the bias lines alike across blocks.
 
-* CASCODE BIAS FILTER
-* The pair cascodes take vbnc through an RC low-pass, so the bias chain's noise stays off the pair drains.
-XRF vbnc vbnc_f vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
-XCF vss vbnc_f vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ MOS capacitor, about 5 pF: corner near 180 kHz
+* CASCODE BIAS FILTERS
+* vbnc carries about 150 nV/rtHz from the bias chain, and the Cc nodes pass it on to bp. Each loop takes
+* it through its own 180 kOhm. The cascode gates draw no current, so their bias does not move.
+* Only the xp side has a capacitor, which holds its cascode gates at high frequency for gain margin.
+* On the xn side the gate capacitance alone does the filtering, because a capacitor there costs xn phase
+* margin and supply rejection.
+XRFP vbnc vbnc_p vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
+XCFP vss vbnc_p vss vss sky130_fd_pr__nfet_01v8 W=10 L=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1 pF
+XRFN vbnc vbnc_n vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
 
 * XP FOLLOWER
-* Its noise reaches bp unfiltered over the whole band, so the pair runs at 40 uA (8 reference units).
-XPT0 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference size, so each unit carries the line's 5 uA
+* Above gm_c/Cc the loop gain levels out at the pair gm over the cascode gm, so the pair stays below
+* gm/Id 10 and takes its gm from current.
+XPT0 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten reference units, 51 uA
 XPT1 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT2 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT3 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -15,19 +22,23 @@ XPT4 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 XPT5 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT6 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT7 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1 p_qd xp_sense p_t vss sky130_fd_pr__nfet_01v8_lvt W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ W/L 7 at 20 uA a side: gm 0.24 mS
-XP2 p_qg y p_t vss sky130_fd_pr__nfet_01v8_lvt W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XPC1 p_d vbnc_f p_qd vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide and short: low VGS keeps the pair in saturation at ss cold
-XPC2 p_g vbnc_f p_qg vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ its source is the Cc node
-XPL1_0 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four W=8 L=2 units a side: gm well below the pair's
-XPL1_1 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPL1_2 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPL1_3 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPL2_0 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPL2_1 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPL2_2 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPL2_3 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPCC xp p_qg sky130_fd_pr__cap_mim_m3_1 W=34 L=34 $ Cc about 2.3 pF to the grounded cascode node
+XPT8 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPT9 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1 p_qd xp_sense p_t vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 uA a side, gm about 0.24 mS
+XP2 p_qg y p_t vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1 p_d vbnc_p p_qd vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ near weak inversion, 2.5 times the pair gm; L=1 for a lower VGS than L=0.5
+XPC2 p_g vbnc_p p_qg vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ its source is the Cc node
+XPL1_0 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ five units a side, VSG within 20 mV of the W=8 L=1 output devices
+XPL1_1 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL1_2 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL1_3 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL1_4 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL2_0 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL2_1 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL2_2 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL2_3 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPL2_4 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPCC xp p_qg sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ Cc about 2.5 pF to the grounded cascode node
 
 * XN FOLLOWER
 * Two pairs sum into one load and force (xn - vcm) + (y - vcm) = 0; each tail is 4 reference units.
@@ -39,26 +50,26 @@ XNTB0 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XNTB1 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB2 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB3 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short: gm for the xn loop gain
-XNA2 n_qg vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNB2 n_qg vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNC1 n_d vbnc_f n_qd vss sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ pair cascode
-XNC2 n_g vbnc_f n_qg vss sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units a side
-XNL1_1 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL1_2 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL1_3 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL2_0 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL2_1 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL2_2 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL2_3 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNCC xn n_qg sky130_fd_pr__cap_mim_m3_1 W=28 L=28 $ Cc about 1.6 pF: R1 and 0.5 pF already add a pole near 25 MHz
+XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L=0.5 has the highest LVT threshold, which keeps the pair saturated at ff
+XNA2 n_qg vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNB2 n_qg vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC1 n_d vbnc_n n_qd vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ pair cascode
+XNC2 n_g vbnc_n n_qg vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side, the output devices' size and density
+XNL1_1 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_2 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_3 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_0 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_1 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_2 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_3 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNCC xn n_qg sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cc about 1.8 pF
 
 * XP OUTPUT STAGE AND ZP1 COPY
 * Copy and output are the same devices on the same gate, cascoded from the same vbpc, so both see one VDS.
 * Each sink is six strings of three reference units in series, 1.5 uA a string.
-XpO0 p_oc p_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two W=8 L=1 units at 9 uA: short L for speed
+XpO0 p_oc p_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output device: two units at 9 uA, short L keeps p_g light
 XpO1 p_oc p_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XpOC0 xp vbpc p_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output cascode at vbpc
 XpOC1 xp vbpc p_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -86,7 +97,7 @@ XpZ0 p_zc p_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.
 XpZ1 p_zc p_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XpZC0 zp1 vbpc p_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy cascode at the same vbpc
 XpZC1 zp1 vbpc p_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XpZSC0 zp1 vbnc p_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XpZSC0 zp1 vbnc p_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
 XpZSC1 zp1 vbnc p_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XpZSN0_0 p_zm vbn p_zs0_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XpZSN0_1 p_zs0_1 vbn p_zs0_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -108,11 +119,12 @@ XpZSN5_1 p_zs5_1 vbn p_zs5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16
 XpZSN5_2 p_zs5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * XN OUTPUT STAGE AND ZN1 COPY
-XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the xp stage
-XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XnOC0 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The zn1 copy error enters the BP-XN offset as 2 R1 dI, so these devices are larger than in the xp stage.
+XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ output device: two units at 9 uA, longer than the xp stage for a closer zn1 copy
+XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XnOC0 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output cascode at vbpc
 XnOC1 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XnOSC0 xn vbnc n_om vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XnOSC0 xn vbnc n_om vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
 XnOSC1 xn vbnc n_om vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN0_0 n_om vbn n_os0_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN0_1 n_os0_1 vbn n_os0_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -132,11 +144,11 @@ XnOSN4_2 n_os4_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 XnOSN5_0 n_om vbn n_os5_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN5_1 n_os5_1 vbn n_os5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN5_2 n_os5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZ0 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XnZ1 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XnZC0 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XnZ0 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy device, gate on the output device's gate
+XnZ1 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XnZC0 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy cascode at the same vbpc
 XnZC1 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XnZSC0 zn1 vbnc n_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XnZSC0 zn1 vbnc n_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
 XnZSC1 zn1 vbnc n_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN0_0 n_zm vbn n_zs0_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN0_1 n_zs0_1 vbn n_zs0_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -156,4 +168,28 @@ XnZSN4_2 n_zs4_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 XnZSN5_0 n_zm vbn n_zs5_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN5_1 n_zs5_1 vbn n_zs5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN5_2 n_zs5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE ESTIMATES
+* The string nodes are shared diffusion inside each stack and carry no wire.
+Cw_vbnc_p vbnc_p vss 5f
+Cw_vbnc_n vbnc_n vss 5f
+Cw_p_t p_t vss 5f
+Cw_p_qd p_qd vss 5f
+Cw_p_qg p_qg vss 5f
+Cw_p_d p_d vss 5f
+Cw_p_g p_g vss 5f
+Cw_n_ta n_ta vss 5f
+Cw_n_tb n_tb vss 5f
+Cw_n_qd n_qd vss 5f
+Cw_n_qg n_qg vss 5f
+Cw_n_d n_d vss 5f
+Cw_n_g n_g vss 5f
+Cw_p_oc p_oc vss 5f
+Cw_p_om p_om vss 5f
+Cw_p_zc p_zc vss 5f
+Cw_p_zm p_zm vss 5f
+Cw_n_oc n_oc vss 5f
+Cw_n_om n_om vss 5f
+Cw_n_zc n_zc vss 5f
+Cw_n_zm n_zm vss 5f
 .ends dxccii
