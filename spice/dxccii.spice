@@ -1,15 +1,7 @@
-.subckt dxccii vdd vss vcm y xp xn xp_sense xn_sense zp1 zn1 vbn vbnc vbp vbpc
+.subckt dxccii vdd vss vcm y xp xn xp_sense xn_sense zp1 zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p cc_n
 * vbp is not used here; the port keeps the bias lines alike across blocks.
-
-* CASCODE BIAS FILTERS
-* vbnc carries about 150 nV/rtHz from the bias chain, and the Cc nodes pass it on to bp. Each loop takes
-* it through its own 180 kOhm. The cascode gates draw no current, so their bias does not move.
-* Only the xp side has a capacitor, which holds its cascode gates at high frequency for gain margin.
-* On the xn side the gate capacitance alone does the filtering, because a capacitor there costs xn phase
-* margin and supply rejection.
-XRFP vbnc vbnc_p vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
-XCFP vss vbnc_p vss vss sky130_fd_pr__nfet_01v8 W=10 L=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1 pF
-XRFN vbnc vbnc_n vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
+* MOS devices only. The two compensation capacitors and the cascode bias filters are in dxccii_comp:
+* cc_p and cc_n are the grounded-cascode nodes that take Cc, vbnc_p and vbnc_n the filtered cascode gates.
 
 * XP FOLLOWER
 * Above gm_c/Cc the loop gain levels out at the pair gm over the cascode gm, so the pair stays below
@@ -24,10 +16,10 @@ XPT6 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 XPT7 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT8 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT9 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1 p_qd xp_sense p_t vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 uA a side, gm about 0.24 mS
-XP2 p_qg y p_t vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP1 p_qd xp_sense p_t vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 25 uA a side, gm about 0.24 mS
+XP2 cc_p y p_t vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XPC1 p_d vbnc_p p_qd vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ near weak inversion, 2.5 times the pair gm; L=1 for a lower VGS than L=0.5
-XPC2 p_g vbnc_p p_qg vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ its source is the Cc node
+XPC2 p_g vbnc_p cc_p vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ its source is the Cc node
 XPL1_0 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ five units a side, VSG within 20 mV of the W=8 L=1 output devices
 XPL1_1 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPL1_2 p_d p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -38,7 +30,6 @@ XPL2_1 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=3
 XPL2_2 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPL2_3 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPL2_4 p_g p_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPCC xp p_qg sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ Cc about 2.5 pF to the grounded cascode node
 
 * XN FOLLOWER
 * Two pairs sum into one load and force (xn - vcm) + (y - vcm) = 0; each tail is 4 reference units.
@@ -50,21 +41,20 @@ XNTB0 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XNTB1 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB2 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB3 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L=0.5 has the highest LVT threshold, which keeps the pair saturated at ff
-XNA2 n_qg vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNB2 n_qg vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ L=0.5 has the highest LVT threshold, which keeps the pair saturated at ff
+XNA2 cc_n vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNB2 cc_n vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNC1 n_d vbnc_n n_qd vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ pair cascode
-XNC2 n_g vbnc_n n_qg vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side, the output devices' size and density
-XNL1_1 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL1_2 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL1_3 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_0 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_1 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_2 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_3 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNCC xn n_qg sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ Cc about 1.8 pF
+XNC2 n_g vbnc_n cc_n vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side, the output devices' size and density
+XNL1_1 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_2 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_3 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_0 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_1 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_2 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_3 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * XP OUTPUT STAGE AND ZP1 COPY
 * Copy and output are the same devices on the same gate, cascoded from the same vbpc, so both see one VDS.
@@ -120,8 +110,9 @@ XpZSN5_2 p_zs5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 
 * XN OUTPUT STAGE AND ZN1 COPY
 * The zn1 copy error enters the BP-XN offset as 2 R1 dI, so these devices are larger than in the xp stage.
-XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ output device: two units at 9 uA, longer than the xp stage for a closer zn1 copy
-XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output device: two units at 9 uA, longer than the xp stage for a closer zn1 copy
+XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XnO2 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnOC0 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output cascode at vbpc
 XnOC1 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XnOSC0 xn vbnc n_om vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
@@ -135,17 +126,9 @@ XnOSN1_2 n_os1_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 XnOSN2_0 n_om vbn n_os2_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN2_1 n_os2_1 vbn n_os2_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN2_2 n_os2_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN3_0 n_om vbn n_os3_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN3_1 n_os3_1 vbn n_os3_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN3_2 n_os3_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN4_0 n_om vbn n_os4_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN4_1 n_os4_1 vbn n_os4_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN4_2 n_os4_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN5_0 n_om vbn n_os5_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN5_1 n_os5_1 vbn n_os5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnOSN5_2 n_os5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZ0 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy device, gate on the output device's gate
-XnZ1 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XnZ0 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy device, gate on the output device's gate
+XnZ1 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XnZ2 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnZC0 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy cascode at the same vbpc
 XnZC1 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XnZSC0 zn1 vbnc n_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
@@ -159,29 +142,18 @@ XnZSN1_2 n_zs1_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 XnZSN2_0 n_zm vbn n_zs2_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN2_1 n_zs2_1 vbn n_zs2_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN2_2 n_zs2_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN3_0 n_zm vbn n_zs3_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN3_1 n_zs3_1 vbn n_zs3_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN3_2 n_zs3_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN4_0 n_zm vbn n_zs4_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN4_1 n_zs4_1 vbn n_zs4_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN4_2 n_zs4_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN5_0 n_zm vbn n_zs5_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN5_1 n_zs5_1 vbn n_zs5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZSN5_2 n_zs5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE ESTIMATES
 * The string nodes are shared diffusion inside each stack and carry no wire.
-Cw_vbnc_p vbnc_p vss 5f
-Cw_vbnc_n vbnc_n vss 5f
 Cw_p_t p_t vss 5f
 Cw_p_qd p_qd vss 5f
-Cw_p_qg p_qg vss 5f
+Cw_cc_p cc_p vss 5f
 Cw_p_d p_d vss 5f
 Cw_p_g p_g vss 5f
 Cw_n_ta n_ta vss 5f
 Cw_n_tb n_tb vss 5f
 Cw_n_qd n_qd vss 5f
-Cw_n_qg n_qg vss 5f
+Cw_cc_n cc_n vss 5f
 Cw_n_d n_d vss 5f
 Cw_n_g n_g vss 5f
 Cw_p_oc p_oc vss 5f

@@ -6,7 +6,8 @@ xbias vdd vss iref vbn vbnc vbp vbpc vbn_unit bias_mirror
 
 * CONVEYOR AND OTA
 * y is both the conveyor's Y input and its ZP1 output; xp is bp, xn is bpn.
-xconveyor vdd vss vcm y bp bpn bp_sense bpn_sense y zn1 vbn vbnc vbp vbpc dxccii
+xconveyor vdd vss vcm y bp bpn bp_sense bpn_sense y zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p cc_n dxccii
+xconveyor_comp vss vbnc vbnc_p vbnc_n bp bpn cc_p cc_n dxccii_comp
 xota vdd vss y zn1 bp tail ota
 xdac vdd vss tail vbn vbn_unit
 + code_on0 code_on1 code_on2 code_on3 code_on4 code_on5 code_on6

@@ -1,0 +1,23 @@
+.subckt dxccii_comp vss vbnc vbnc_p vbnc_n xp xn cc_p cc_n
+* The conveyor's passives, kept as schematic parts beside the drawn MOS cell dxccii.
+
+* COMPENSATION
+* Each follower's Cc goes from its output to the source of its pair cascode (the grounded-cascode node),
+* which keeps the right-half-plane zero of a plain Miller capacitor out of the loop.
+XPCC xp cc_p sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ about 2.5 pF: xp crossover near 16 MHz, 54 deg at tt
+XNCC xn cc_n sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ about 2.9 pF: the L=4 xn loads put a pole at n_d near 10 MHz, so xn crosses at 4 MHz with 50 deg
+
+* CASCODE BIAS FILTERS
+* vbnc carries about 150 nV/rtHz from the bias chain, and the Cc nodes pass it on to bp. Each loop takes
+* it through its own 180 kOhm. The cascode gates draw no current, so their bias does not move.
+* Only the xp side has a capacitor, which holds its cascode gates at high frequency for gain margin.
+* On the xn side the gate capacitance alone does the filtering, because a capacitor there costs xn phase
+* margin and supply rejection.
+XRFP vbnc vbnc_p vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
+XCFP vss vbnc_p vss vss sky130_fd_pr__nfet_01v8 W=10 L=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1 pF
+XRFN vbnc vbnc_n vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
+
+* WIRE ESTIMATES
+Cw_vbnc_p vbnc_p vss 5f
+Cw_vbnc_n vbnc_n vss 5f
+.ends dxccii_comp
