@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate test unit signoff pending clean
+.PHONY: setup calibrate test unit layout signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib
@@ -15,7 +16,18 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn cells: every script but the shared helpers writes build/gds/NAME.gds. They take under a
+# second, so they always run, which also rebuilds a layout that a fault's patch has changed.
+LAYOUTS := $(filter-out layout/devices.py,$(wildcard layout/*.py))
+
+layout:
+	@mkdir -p build/gds
+	@for script in $(LAYOUTS); do \
+		echo "== $$script"; \
+		$(PYTHON_EXE) $$script build/gds/$$(basename $$script .py).gds || exit 1; \
+	done
+
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
