@@ -2,6 +2,7 @@ lumquad band-pass peak at the trimmed code
 .include ../spice/lumquad_core.spice
 * Blocks that stay schematic here. A configuration that lists them as cells puts its own netlists first.
 .include ../spice/dxccii.spice
+.include ../spice/dxccii_comp.spice
 .include ../spice/tail_dac.spice
 .include ../spice/bias_mirror.spice
 .include ../spice/strongarm.spice
