@@ -16,7 +16,7 @@ XPT6 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 XPT7 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT8 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPT9 p_t vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1 p_qd xp_sense p_t vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 25 uA a side, gm about 0.24 mS
+XP1 p_qd xp_sense p_t vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 25 uA a side, gm about 0.24 mS; 96 um2 for about 0.55 mV of offset sigma each
 XP2 cc_p y p_t vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XPC1 p_d vbnc_p p_qd vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ near weak inversion, 2.5 times the pair gm; L=1 for a lower VGS than L=0.5
 XPC2 p_g vbnc_p cc_p vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ its source is the Cc node
@@ -41,13 +41,13 @@ XNTB0 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XNTB1 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB2 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB3 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ L=0.5 has the highest LVT threshold, which keeps the pair saturated at ff
+XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA a side; four devices of 96 um2 give about 1.1 mV sigma for the loop
 XNA2 cc_n vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNB2 cc_n vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNC1 n_d vbnc_n n_qd vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ pair cascode
 XNC2 n_g vbnc_n cc_n vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side, the output devices' size and density
+XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side; W/L of 3 keeps the loads' gm, and their share of the offset, low
 XNL1_1 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNL1_2 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNL1_3 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -109,10 +109,12 @@ XpZSN5_1 p_zs5_1 vbn p_zs5_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16
 XpZSN5_2 p_zs5_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * XN OUTPUT STAGE AND ZN1 COPY
-* The zn1 copy error enters the BP-XN offset as 2 R1 dI, so these devices are larger than in the xp stage.
-XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output device: two units at 9 uA, longer than the xp stage for a closer zn1 copy
-XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XnO2 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The zn1 copy error enters the BP-XN offset as 2 R1 dI. Three strings give a standing current of 4.5 uA,
+* half the xp stage's, and the long output and copy devices keep dI near 0.09 uA sigma at ss_cold.
+* L=6 took the xn margin under 45 degrees at ss_cold.
+XnO0 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output device: three units at 4.5 uA
+XnO1 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XnO2 n_oc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnOC0 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output cascode at vbpc
 XnOC1 xn vbpc n_oc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XnOSC0 xn vbnc n_om vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
@@ -126,9 +128,9 @@ XnOSN1_2 n_os1_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 XnOSN2_0 n_om vbn n_os2_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN2_1 n_os2_1 vbn n_os2_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnOSN2_2 n_os2_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XnZ0 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy device, gate on the output device's gate
-XnZ1 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XnZ2 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XnZ0 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy device, gate on the output device's gate
+XnZ1 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XnZ2 n_zc n_g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XnZC0 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy cascode at the same vbpc
 XnZC1 zn1 vbpc n_zc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XnZSC0 zn1 vbnc n_zm vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode at vbnc
