@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate test unit layout signoff pending clean
+.PHONY: setup calibrate crossings mismatch test unit layout signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib
@@ -10,6 +10,15 @@ setup:
 # Whole-circuit calibration at the typical corner: prints code, f0 and Q
 calibrate: setup
 	signoff sim signoff/lumquad.toml calibration --corner tt
+
+# Outside CI, each writing a committed record under sweeps/: the shortest bench of each block and the
+# calibration at the four crossings (about 40 CPU minutes), and the calibration on the first 12 mismatch
+# samples at tt and both crossings (about 3 CPU hours)
+crossings: setup layout
+	$(PYTHON) sweeps/crossings.py 4
+
+mismatch: setup layout
+	$(PYTHON) sweeps/mismatch.py 12 4
 
 test: unit signoff pending
 

@@ -70,7 +70,7 @@ def sweep(codes):
         lines += [f"alterparam code = {trial}", "reset", "op",
                   "let hold_y = abs(v(xcore.y) - v(xcore.hold_y)) / 1k",
                   "let hold_zn1 = abs(v(xcore.zn1) - v(xcore.hold_zn1)) / 1k",
-                  "if hold_y gt 1u or hold_zn1 gt 1u",
+                  "if hold_y gt 20u or hold_zn1 gt 20u",
                   f"  echo Error: at code {trial} the operating point hold carries $&hold_y A at y and $&hold_zn1 A at zn1", "end",
                   "ac dec 200 30k 3meg", "let response = v(bp)/v(v3)",
                   f"wrdata ac{trial}.txt real(response) imag(response)"]

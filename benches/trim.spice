@@ -47,9 +47,11 @@ end
 alterparam code = $trim
 reset
 op
+* The guard is there for the second DC state, where the hold carries hundreds of uA. Mismatch alone
+* moves the hold current by a few tenths of a uA.
 let hold_y = abs(v(xcore.y) - v(xcore.hold_y)) / 1k
 let hold_zn1 = abs(v(xcore.zn1) - v(xcore.hold_zn1)) / 1k
-if hold_y gt 1u or hold_zn1 gt 1u
+if hold_y gt 20u or hold_zn1 gt 20u
   echo Error: the operating point hold carries $&hold_y A at y and $&hold_zn1 A at zn1
 end
 echo trim_code = $trim

@@ -1,0 +1,52 @@
+"""Runs the shortest bench of each block and the whole-circuit calibration at the crossings of
+sweeps/crossings.toml and writes sweeps/crossings.md, failures included."""
+
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "sweeps/crossings.toml"
+CORNERS = ["ss_cold_rc_low", "ff_hot_rc_high", "hot_crossing", "cold_crossing"]
+BENCHES = ["conveyor", "stability", "comparator", "clock_delay", "power", "psrr", "startup", "calibration"]
+ROW = re.compile(r"^row (\S+), (met|missed)\b[^:]*: (.+?) \(([^)]*)\)")
+
+
+def run(corner, bench):
+    out = ROOT / "build" / "crossings" / f"{corner}_{bench}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    figures = [line.split(": ", 1)[1] for line in log.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    rows = [ROW.match(line).groups() for line in log.splitlines() if ROW.match(line)]
+    failed = done.returncode != 0 or "SIGNOFF ERROR" in log or "failed" in log or not figures
+    return corner, bench, figures, rows, failed, log
+
+
+def main():
+    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda pair: run(*pair), [(c, b) for b in BENCHES for c in CORNERS]))
+
+    lines = ["# Crossing runs", "",
+             f"Written by sweeps/crossings.py (`make crossings`) from commit {commit}, schematic unless a layout",
+             "key in signoff/lumquad.toml names the drawn cell. Mismatch rows are left out (--samples 0).", "",
+             "| corner | bench | figures | rows |", "|---|---|---|---|"]
+    misses = 0
+    for corner, bench, figures, rows, failed, log in results:
+        verdicts = "; ".join(f"{name} {verdict} ({value}, {limit})" for name, verdict, value, limit in rows)
+        misses += failed + sum(verdict == "missed" for _, verdict, _, _ in rows)
+        if failed:
+            tail = [line for line in log.splitlines() if line.strip()][-1:] or ["no output"]
+            verdicts = f"RUN FAILED: {tail[0]}" + (f"; {verdicts}" if verdicts else "")
+        lines.append(f"| {corner} | {bench} | {' '.join(figures)} | {verdicts} |")
+    lines += ["", f"Runs failed or rows missed: {misses}.", ""]
+    (ROOT / "sweeps" / "crossings.md").write_text("\n".join(lines))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+"""Runs the whole-circuit calibration and the offset benches on the first mismatch samples at tt and
+both crossings, and writes sweeps/mismatch.md, failures included."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "sweeps/mismatch.toml"
+CORNERS = ["tt", "hot_crossing", "cold_crossing"]
+FIGURE = re.compile(r"^(\w+) = (\S+)")
+
+
+def figures(folder):
+    """Figures printed by each sample's run, by sample number."""
+    found = {}
+    for log in folder.glob("*_sample_*/run.log"):
+        sample = int(log.parent.name.rsplit("_", 1)[1])
+        found[sample] = dict(FIGURE.match(line).groups() for line in log.read_text().splitlines() if FIGURE.match(line))
+    return found
+
+
+def simulate(corner, bench, samples, jobs):
+    out = ROOT / "build" / "mismatch" / f"{corner}_{bench}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+                           "-j", str(jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout + done.stderr, flush=True)
+    return figures(out / "spec" / bench)
+
+
+def main():
+    samples = int(sys.argv[1]) if len(sys.argv) > 1 else 12
+    jobs = int(sys.argv[2]) if len(sys.argv) > 2 else 4
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = ["# Calibration on mismatch samples", "",
+             f"Written by sweeps/mismatch.py (`make mismatch`) from commit {commit}: samples 1 to {samples} at each",
+             "corner, with the offsets of the same samples. The comparator sees bp - bpn less its own offset, so a",
+             "pass is pushed by bpxn - vos_cmp.", "",
+             "| corner | sample | bpxn mV | vos_cmp mV | push mV | code | ideal | f0 kHz | Q | cycles | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses = 0
+    for corner in CORNERS:
+        offsets = simulate(corner, "offsets", samples, jobs)
+        comparator = simulate(corner, "comparator", samples, jobs)
+        calibration = simulate(corner, "calibration", samples, jobs)
+        for sample in range(1, samples + 1):
+            bpxn = float(offsets.get(sample, {}).get("bpxn_mv", "nan"))
+            vos = float(comparator.get(sample, {}).get("vos_mv", "nan"))
+            result = calibration.get(sample, {})
+            cells = [result.get(key, "none") for key in ("code", "ideal_code", "f0_khz", "q", "lock_cycles")]
+            good = result.get("code_error") not in (None, "none") and float(result["code_error"]) <= 1 \
+                and float(result.get("lock_cycles", 999)) <= 60
+            misses += not good
+            lines.append(f"| {corner} | {sample} | {bpxn:.2f} | {vos:.2f} | {bpxn - vos:.2f} | "
+                         + " | ".join(cells) + f" | {'locked within 1 code' if good else 'MISSED'} |")
+    lines += ["", f"Samples missed: {misses}.", ""]
+    (ROOT / "sweeps" / "mismatch.md").write_text("\n".join(lines))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
