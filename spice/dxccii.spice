@@ -142,26 +142,4 @@ XnZSN1_2 n_zs1_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=
 XnZSN2_0 n_zm vbn n_zs2_1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN2_1 n_zs2_1 vbn n_zs2_2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XnZSN2_2 n_zs2_2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE ESTIMATES
-* The string nodes are shared diffusion inside each stack and carry no wire.
-Cw_p_t p_t vss 5f
-Cw_p_qd p_qd vss 5f
-Cw_cc_p cc_p vss 5f
-Cw_p_d p_d vss 5f
-Cw_p_g p_g vss 5f
-Cw_n_ta n_ta vss 5f
-Cw_n_tb n_tb vss 5f
-Cw_n_qd n_qd vss 5f
-Cw_cc_n cc_n vss 5f
-Cw_n_d n_d vss 5f
-Cw_n_g n_g vss 5f
-Cw_p_oc p_oc vss 5f
-Cw_p_om p_om vss 5f
-Cw_p_zc p_zc vss 5f
-Cw_p_zm p_zm vss 5f
-Cw_n_oc n_oc vss 5f
-Cw_n_om n_om vss 5f
-Cw_n_zc n_zc vss 5f
-Cw_n_zm n_zm vss 5f
 .ends dxccii
