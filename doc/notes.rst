@@ -80,3 +80,37 @@ The THD transient starts from an operating point with the reset clamps on. In th
 it only by its transient fallback (signoff prints a note). The deck runs 38 us after the release and
 takes its THD from the last 8 periods, so the start does not reach the figure, but the fallback is noted
 here because a floating node would go unseen.
+
+Conveyor offsets over budget
+----------------------------
+
+The first conveyor offset bench (``signoff sim signoff/lumquad.toml conveyor --corner tt``, 30 samples,
+at 16d4719) gave 1.84 mV sigma for the xp follower, 4.99 mV for the xn loop and 0.25 uA for the ZN1 copy
+error, against budgets of 1.5 mV, 1.5 mV and 0.1 uA. The xn loop's W=10 L=0.5 pairs and its class-A
+output at 9 uA were the cause. The attempts, each with the conveyor bench at tt and the stability bench
+at ss_cold unless named:
+
+- Input pairs at W=24 L=4 and the xn output and copy at two W=8 L=4 units on two sink strings (3 uA):
+  1.37 mV, 2.41 mV and 0.055 uA. The xn loop was still over, now from its W=12 L=1.5 loads.
+- Loads at W=16 L=3: 1.52 mV for the xn loop, but its phase margin fell to 43.5 degrees at tt and
+  39.4 at ss_cold, because the larger load gates put a pole at n_d under the crossover.
+- Three output units on three strings (4.5 uA) and the xn Cc from 1.8 to 2.9 pF: margin back to 51.9
+  degrees, xn loop still 1.53 mV.
+- Loads at W=12 L=4 (W/L of 3, so their gm and their share of the offset fall): 1.35 mV, with 49.6
+  degrees at ss_cold.
+- With the compensation and bias filters moved out of the drawn cell the draw of samples changed:
+  1.17, 1.21 and 0.104 uA at ss_cold, where the copy error was just over.
+- Output and copy at L=6: 0.082 uA at ss_cold but 44.5 degrees. At L=5 (the design): 0.091 uA at
+  ss_cold, 0.072 at tt and 0.062 at ff_hot, with xn margins of 46.4, 48.4 and 53.6 degrees.
+
+The class-AB stage that the review suggested was not needed: a class-A output at 4.5 uA still drives R1
+and the 0.5 pF load with 0.16 % THD at tt.
+
+BP-XN sign on the held core
+---------------------------
+
+On the held core the zn1 hold takes the current that, with the loop closed, moves onto the ports. The
+formula first written from the review subtracted 2 R1 I_hold and disagreed with a transient settle with
+the hold open by 4.4 to 9.8 mV on four samples at tt. With the current counted out of zn1 into the hold the
+term adds, and the figure matched the settled bp - bpn within 0.11 mV on the same samples (-3.61 against
+-3.65 mV, 4.05 against 4.14 mV). ``benches/offsets.sp`` uses the checked sign.

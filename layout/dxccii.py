@@ -64,8 +64,8 @@ FOLLOWERS = [
 ]
 
 LOADS = [
-    # output devices with their copies on one gate line: OZZO at L=1, OZZOOZ at L=4
-    (8, [1] * 4 + [4] * 6,
+    # output devices with their copies on one gate line: OZZO at L=1, OZZOOZ at L=5
+    (8, [1] * 4 + [5] * 6,
      ["p_oc", "p_g", "vdd", "p_g", "p_zc", "p_g", "vdd", "p_g", "p_oc", BREAK,
       "n_oc", "n_g", "vdd", "n_g", "n_zc", "n_g", "vdd", "n_g", "n_oc", "n_g", "vdd", "n_g", "n_zc"], True, True),
     # xp loads ABBAABBAAB
