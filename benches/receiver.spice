@@ -14,7 +14,9 @@ rtone tone v3 100
 
 * RESET
 * Released at DC, so that .ac and .noise see the working filter; a transient starts in reset.
-vreset reset_source 0 dc {vdig} pulse(0 {vdig} {t_reset} 1n 1n 1 2)
+* A transient's operating point takes the pulse's value at time zero, not the DC value. release_at_start = 1
+* releases reset from time zero as well.
+vreset reset_source 0 dc {vdig} pulse({vdig*release_at_start} {vdig} {t_reset} 1n 1n 1 2)
 rreset reset_source reset_in 50
 xreset_buffer reset_in 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_1
 
@@ -23,4 +25,4 @@ cnext_bp bp 0 0.5p
 cnext_bpn bpn 0 0.5p
 cnext_q cmp_q 0 5f
 
-.param supply_start=1 t_ramp=1n
+.param supply_start=1 t_ramp=1n release_at_start=0
