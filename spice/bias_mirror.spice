@@ -33,7 +33,8 @@ Xvbpc_triode vbpc_high vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1.5 nf=1 a
 Xunit_source unit_source_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.6 L=2 nf=1 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ 3.6 uA for 16 units of 0.227 uA
 Xunit_source_cascode vbn_unit vbpc unit_source_mid vdd sky130_fd_pr__pfet_01v8_lvt W=11.6 L=1 nf=1 ad=3.364 as=3.364 pd=23.78 ps=23.78
 
-* unit cells, switch held on
+* Written by spice/tail_dac.py down to the end marker; edit the script, not these lines.
+* Each replica is a DAC unit cell with its switch held on.
 Xunit1 unit_drain vbn_unit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunit_switch1 vbn_unit vdd unit_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunit2 unit_drain vbn_unit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -66,6 +67,7 @@ Xunit15 unit_drain vbn_unit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0
 Xunit_switch15 vbn_unit vdd unit_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunit16 unit_drain vbn_unit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunit_switch16 vbn_unit vdd unit_drain vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* End of the lines written by spice/tail_dac.py.
 
 * WIRE ESTIMATES
 Cw_ref_mid ref_mid vss 2f

@@ -9,9 +9,7 @@ xbias vdd vss iref vbn vbnc vbp vbpc vbn_unit bias_mirror
 xconveyor vdd vss vcm y bp bpn bp_sense bpn_sense y zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p cc_n dxccii
 xconveyor_comp vss vbnc vbnc_p vbnc_n bp bpn cc_p cc_n dxccii_comp
 xota vdd vss y zn1 bp tail ota
-xdac vdd vss tail vbn vbn_unit
-+ code_on0 code_on1 code_on2 code_on3 code_on4 code_on5 code_on6
-+ code_off0 code_off1 code_off2 code_off3 code_off4 code_off5 code_off6 tail_dac
+xdac vss tail vbn vbn_unit dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 tail_dac
 
 * PASSIVES
 * Four MIM units of 12.5 pF each; top plates on the high-impedance nodes y and zn1.
@@ -38,21 +36,14 @@ xdecision_buffer cmp_q_raw vss vss vdig vdig cmp_q sky130_fd_sc_hd__buf_1
 xdelay_r cmp_clk cmp_clk_delayed vss sky130_fd_pr__res_high_po_0p35 L=99.5 $ 100 kOhm
 xdelay_c cmp_clk_delayed vss sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 $ 0.3 pF, 21 ns to half swing
 
-* CODE INVERTERS
-xcode_inv0 code0 vss vss vdig vdig code_off0 sky130_fd_sc_hd__inv_1
-xcode_inv1 code1 vss vss vdig vdig code_off1 sky130_fd_sc_hd__inv_1
-xcode_inv2 code2 vss vss vdig vdig code_off2 sky130_fd_sc_hd__inv_1
-xcode_inv3 code3 vss vss vdig vdig code_off3 sky130_fd_sc_hd__inv_1
-xcode_inv4 code4 vss vss vdig vdig code_off4 sky130_fd_sc_hd__inv_1
-xcode_inv5 code5 vss vss vdig vdig code_off5 sky130_fd_sc_hd__inv_1
-xcode_inv6 code6 vss vss vdig vdig code_off6 sky130_fd_sc_hd__inv_1
-xcode_buf0 code_off0 vss vss vdig vdig code_on0 sky130_fd_sc_hd__inv_1
-xcode_buf1 code_off1 vss vss vdig vdig code_on1 sky130_fd_sc_hd__inv_1
-xcode_buf2 code_off2 vss vss vdig vdig code_on2 sky130_fd_sc_hd__inv_1
-xcode_buf3 code_off3 vss vss vdig vdig code_on3 sky130_fd_sc_hd__inv_1
-xcode_buf4 code_off4 vss vss vdig vdig code_on4 sky130_fd_sc_hd__inv_1
-xcode_buf5 code_off5 vss vss vdig vdig code_on5 sky130_fd_sc_hd__inv_1
-xcode_buf6 code_off6 vss vss vdig vdig code_on6 sky130_fd_sc_hd__inv_1
+* CODE BUFFERS
+xcode_buf0 code0 vss vss vdig vdig dac_code0 sky130_fd_sc_hd__buf_1
+xcode_buf1 code1 vss vss vdig vdig dac_code1 sky130_fd_sc_hd__buf_1
+xcode_buf2 code2 vss vss vdig vdig dac_code2 sky130_fd_sc_hd__buf_1
+xcode_buf3 code3 vss vss vdig vdig dac_code3 sky130_fd_sc_hd__buf_1
+xcode_buf4 code4 vss vss vdig vdig dac_code4 sky130_fd_sc_hd__buf_1
+xcode_buf5 code5 vss vss vdig vdig dac_code5 sky130_fd_sc_hd__buf_1
+xcode_buf6 code6 vss vss vdig vdig dac_code6 sky130_fd_sc_hd__buf_1
 
 * RESET CLAMPS
 * The loop has a second DC state with y near 0 V and the followers off, so y and zn1 are held at vcm

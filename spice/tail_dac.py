@@ -1,31 +1,39 @@
-"""Types out tail_dac.spice: a base sink and 127 repeated unit cells."""
-
+import sys
 from pathlib import Path
 
+HERE = Path(__file__).resolve().parent
+BITS = 7
+REPLICAS = 16  # units on the bias mirror's unit line
 UNIT = "sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 SWITCH = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+BASE_W, BASE_L, BASE_UA, BASE_UNITS = 3.5, 3, 3.35, 15
+
+REPLICA_BEGIN = "* Written by spice/tail_dac.py down to the end marker; edit the script, not these lines."
+REPLICA_END = "* End of the lines written by spice/tail_dac.py."
 
 
-def netlist(base_w, base_l):
-    ports = "vdd vss tail vbn vbn_unit " + " ".join(f"code{k}" for k in range(7)) + " " + " ".join(f"codeb{k}" for k in range(7))
-    ad = round(0.29 * base_w, 4)
-    pd = round(2 * (base_w + 0.29), 4)
+def diffusion(width):
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * (width + 0.29), 4)
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+
+
+def tail_dac():
+    codes = " ".join(f"code{bit}" for bit in range(BITS))
     lines = [
-        "* Typed out by tail_dac.py; edit that script, not this file.",
-        f".subckt tail_dac {ports}",
-        "* The cells are switched at the drain, so codeb and vdd have no connection here.",
+        "* Written by spice/tail_dac.py; edit the script, not this file.",
+        f".subckt tail_dac vss tail vbn vbn_unit {codes}",
         "",
         "* BASE",
-        f"Xbase tail vbn vss vss sky130_fd_pr__nfet_01v8 W={base_w} L={base_l} nf=1 ad={ad} as={ad} pd={pd} ps={pd} $ 3.35 uA, 15 units",
-    ]
-    lines += [
+        f"Xbase tail vbn vss vss sky130_fd_pr__nfet_01v8 W={BASE_W} L={BASE_L} nf=1 {diffusion(BASE_W)}"
+        f" $ {BASE_UA} uA, {BASE_UNITS} units",
         "",
         "* UNIT CELLS",
         "* Each cell is a W=0.42 L=4 sink on vbn_unit (0.227 uA, about 0.14 V of VDS,sat) under a W=0.42 L=0.5 switch.",
         "* The switch is longer than minimum to keep its leakage off the tail at ff, 85 C.",
     ]
     nodes = []
-    for bit in range(7):
+    for bit in range(BITS):
         lines += ["", f"* bit {bit}"]
         for cell in range(2 ** bit):
             node = f"bit{bit}_{cell}"
@@ -38,5 +46,34 @@ def netlist(base_w, base_l):
     return "\n".join(lines)
 
 
+def replicas():
+    lines = [REPLICA_BEGIN, "* Each replica is a DAC unit cell with its switch held on."]
+    for unit in range(1, REPLICAS + 1):
+        lines.append(f"Xunit{unit} unit_drain vbn_unit vss vss {UNIT}")
+        lines.append(f"Xunit_switch{unit} vbn_unit vdd unit_drain vss {SWITCH}")
+    lines.append(REPLICA_END)
+    return lines
+
+
+def bias_mirror(text):
+    lines = text.split("\n")
+    if lines.count(REPLICA_BEGIN) != 1 or lines.count(REPLICA_END) != 1:
+        raise SystemExit("bias_mirror.spice must hold the replica markers once each")
+    begin, end = lines.index(REPLICA_BEGIN), lines.index(REPLICA_END)
+    return "\n".join(lines[:begin] + replicas() + lines[end + 1:])
+
+
+def outputs():
+    mirror = HERE / "bias_mirror.spice"
+    return {HERE / "tail_dac.spice": tail_dac(), mirror: bias_mirror(mirror.read_text())}
+
+
+# With --check, nothing is written and the exit code tells whether the committed files are current.
 if __name__ == "__main__":
-    Path(__file__).with_suffix(".spice").write_text(netlist(3.5, 3))
+    stale = [path.name for path, text in outputs().items() if path.read_text() != text]
+    if "--check" in sys.argv[1:]:
+        if stale:
+            sys.exit(f"out of date, run spice/tail_dac.py: {' '.join(stale)}")
+    else:
+        for path, text in outputs().items():
+            path.write_text(text)

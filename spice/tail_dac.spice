@@ -1,6 +1,5 @@
-* Typed out by tail_dac.py; edit that script, not this file.
-.subckt tail_dac vdd vss tail vbn vbn_unit code0 code1 code2 code3 code4 code5 code6 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6
-* The cells are switched at the drain, so codeb and vdd have no connection here.
+* Written by spice/tail_dac.py; edit the script, not this file.
+.subckt tail_dac vss tail vbn vbn_unit code0 code1 code2 code3 code4 code5 code6
 
 * BASE
 Xbase tail vbn vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 3.35 uA, 15 units

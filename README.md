@@ -81,6 +81,6 @@ list of open items in `signoff/pending`.
 | `tests/` | tests of the measurements, and the planted faults |
 | `doc/` | design review table and design notes |
 
-The blocks are hand-written SPICE, except `spice/tail_dac.spice`, which `spice/tail_dac.py` types out
-(127 repeated unit cells). The 16 replica DAC cells in `bias_mirror.spice` were typed out by a one-off
-script that is not kept.
+The blocks are hand-written SPICE, except `spice/tail_dac.spice` (a base sink and 127 repeated unit
+cells) and the 16 replica unit cells between markers in `spice/bias_mirror.spice`, which `spice/tail_dac.py`
+writes. `python3 spice/tail_dac.py --check` fails when either is out of date, and the unit tests run it.
