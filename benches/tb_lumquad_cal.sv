@@ -3,7 +3,7 @@
 module tb_lumquad_cal;
 
     localparam int  RESET_CODE   = 30;
-    localparam int  BASE_CURRENT = 15;
+    localparam int  BASE_CURRENT = 12;
     localparam int  LOCK_CYCLES  = 48;
     localparam real PERIOD       = 1.0e9 / 318.0e3;  // ns
     localparam real TONE_MV      = 40.0;             // bp - bpn amplitude at f0
@@ -167,6 +167,24 @@ module tb_lumquad_cal;
         return m - 1.75 * h * h / (2.0 * (BASE_CURRENT + m)) + 0.5;
     endfunction
 
+    // The real combine rounded to a code, with the DAC's top code as the limit. A result within
+    // rounding noise of a half may round either way.
+    function automatic bit combine_matches(int first, int second, int found);
+        real expected, fraction;
+        int  low, high;
+        expected = combined_real(first, second);
+        fraction = expected - $floor(expected);
+        low      = $rtoi($floor(expected + 0.5));
+        high     = low;
+        if (fraction > 0.5 - 1.0e-6 && fraction < 0.5 + 1.0e-6) begin
+            low  = $rtoi($floor(expected));
+            high = low + 1;
+        end
+        if (low > 127)  low = 127;
+        if (high > 127) high = 127;
+        return found >= low && found <= high;
+    endfunction
+
     task automatic start_case();
         case_errors       = 0;
         unknown_at_start  = unknown_outputs;
@@ -187,10 +205,10 @@ module tb_lumquad_cal;
 
     // Runs one search from reset release. interrupt > 0 asserts reset that many cycles
     // into the search, at a time when cmp_clk is high, and starts again.
+    // at_end cases expect a pass at an end code and check the combined code instead of the ideal one.
     task automatic lock_case(string name, real code_value, real offset_value, real tau_value,
-                             int interrupt = 0, bit exact = 0);
-        int cycles, ideal, held_code, edges_at_lock;
-        real expected, fraction;
+                             int interrupt = 0, bit exact = 0, bit at_end = 0);
+        int cycles, ideal, held_code, edges_at_lock, first, second;
 
         start_case();
         apply_reset();
@@ -217,17 +235,19 @@ module tb_lumquad_cal;
         check(cycles <= LOCK_CYCLES, $sformatf("locked after %0d cycles", cycles));
 
         ideal = $rtoi(code_value + 0.5);
-        check(code >= ideal - 1 && code <= ideal + 1,
-              $sformatf("code %0d, ideal %0d (true %0.2f)", code, ideal, code_value));
+        if (!at_end)
+            check(code >= ideal - 1 && code <= ideal + 1,
+                  $sformatf("code %0d, ideal %0d (true %0.2f)", code, ideal, code_value));
 
-        // A result within rounding noise of a half is left out of the exact comparison.
-        if (exact) begin
-            expected = combined_real(pass_result(target_plus), pass_result(target_minus));
-            fraction = expected - $floor(expected);
-            if (fraction < 0.5 - 1.0e-6 || fraction > 0.5 + 1.0e-6)
-                check(code == $rtoi($floor(expected + 0.5)),
-                      $sformatf("code %0d, real combine %0.3f", code, expected));
-        end
+        first  = pass_result(target_plus);
+        second = pass_result(target_minus);
+        if (at_end)
+            check(first == 0 || first == 127 || second == 0 || second == 127,
+                  $sformatf("no pass at an end code (%0d and %0d)", first, second));
+        if (exact || at_end)
+            check(combine_matches(first, second, code),
+                  $sformatf("code %0d, passes %0d and %0d, real combine %0.3f",
+                            code, first, second, combined_real(first, second)));
 
         held_code = code;
         edges_at_lock = cmp_edges;
@@ -239,7 +259,8 @@ module tb_lumquad_cal;
         end
         check(cmp_edges == edges_at_lock, "cmp_clk toggled after lock");
 
-        $display("  true %0.2f offset %0.2f mV: code %0d after %0d cycles", code_value, offset_value, code, cycles);
+        $display("  true %0.2f offset %0.2f mV: passes %0d and %0d, code %0d after %0d cycles",
+                 code_value, offset_value, first, second, code, cycles);
         finish_case(name);
     endtask
 
@@ -256,17 +277,45 @@ module tb_lumquad_cal;
 
         run = 0;
         restarts = 0;
-        repeat (200) begin
+        repeat (6 * LOCK_CYCLES) begin
             @(posedge clk);
             #1;
             check(locked === 1'b0, "locked without a usable search");
             run = (code === 7'(RESET_CODE)) ? run + 1 : 0;
             if (run == 4) restarts++;
         end
-        check(restarts >= 4, $sformatf("%0d returns to the reset code in 200 cycles", restarts));
+        check(restarts >= 5, $sformatf("%0d returns to the reset code in %0d cycles", restarts, 6 * LOCK_CYCLES));
 
         $display("  %0d returns to the reset code", restarts);
         finish_case(name);
+    endtask
+
+    // COMBINE OVER EVERY PAIR OF PASSES
+    // The search never combines passes at opposite end codes, so those two pairs are left out.
+    logic [6:0] sweep_first, sweep_second, sweep_combined;
+
+    lumquad_cal_combine #(.BASE_CURRENT(BASE_CURRENT)) combine_alone (
+        .first(sweep_first), .second(sweep_second), .combined(sweep_combined)
+    );
+
+    task automatic combine_case();
+        int mismatches = 0;
+        start_case();
+        for (int first = 0; first < 128; first++)
+            for (int second = 0; second < 128; second++) begin
+                if ((first == 0 && second == 127) || (first == 127 && second == 0)) continue;
+                sweep_first  = 7'(first);
+                sweep_second = 7'(second);
+                #1;
+                if ($isunknown(sweep_combined) || !combine_matches(first, second, sweep_combined)) begin
+                    mismatches++;
+                    if (mismatches <= 5)
+                        check(0, $sformatf("passes %0d and %0d give %0d, real combine %0.3f",
+                                           first, second, sweep_combined, combined_real(first, second)));
+                end
+            end
+        check(mismatches == 0, $sformatf("%0d pairs of passes combined wrongly", mismatches));
+        finish_case("combine, every pair of passes");
     endtask
 
     // CASES
@@ -290,11 +339,19 @@ module tb_lumquad_cal;
         lock_case("+8.5 mV, true 85.0", 85.0,  8.5, 1000.0);
         lock_case("-8.5 mV, true 85.0", 85.0, -8.5, 1000.0);
 
-        // no tone, or a filter out of range
+        // no tone: the passes end at opposite end codes
         no_lock_case("no tone, decision stuck low",  STUCK_LOW);
         no_lock_case("no tone, decision stuck high", STUCK_HIGH);
-        no_lock_case("filter above the code range", TONE, 140.0);
-        no_lock_case("pass 2 at code 0", TONE, 5.0, -12.0);
+
+        // a single pass or both at an end code, combined as they stand
+        lock_case("pass 1 at code 0",   5.0,   12.0, 0.0, 0, 0, 1);
+        lock_case("pass 2 at code 0",   5.0,  -12.0, 0.0, 0, 0, 1);
+        lock_case("pass 1 at code 127", 120.0, -12.0, 0.0, 0, 0, 1);
+        lock_case("pass 2 at code 127", 120.0,  12.0, 0.0, 0, 0, 1);
+        lock_case("filter above the code range", 140.0, 0.0, 0.0, 0, 0, 1);
+        lock_case("filter below the code range", -3.0,  0.0, 0.0, 0, 0, 1);
+
+        combine_case();
 
         // reset in the middle of each pass
         lock_case("reset during pass 1", 45.2, 3.0, 1000.0, 12);

@@ -3,7 +3,7 @@
 
 module lumquad_cal #(
     parameter int RESET_CODE   = 30,  // 318 kHz at typical
-    parameter int BASE_CURRENT = 15   // DAC base current in LSB
+    parameter int BASE_CURRENT = 12   // DAC base current in LSB
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,9 +12,6 @@ module lumquad_cal #(
     output logic       cmp_clk,
     output logic       locked
 );
-
-    localparam int SPAN_BITS = $clog2(2 * BASE_CURRENT + 253);
-    localparam int NUM_BITS  = SPAN_BITS + 11;
 
     typedef enum logic [2:0] {SETTLE, PASS1, PASS2, COMBINE, HOLD} state_t;
 
@@ -38,37 +35,21 @@ module lumquad_cal #(
     // DECISION
     logic       too_large;
     logic [6:0] decided;
-    logic       end_code;
+    logic       no_tone;
 
     assign too_large = (state == PASS1) ? fall_sample : ~cmp_q;
     assign decided   = too_large ? (code & ~trial) : code;
-    assign end_code  = (decided == 7'd0) || (decided == 7'd127);
+
+    // Only passes that end at opposite end codes mean that no tone is there. A single pass at an end code
+    // comes from a large offset and is combined as it stands, because a retry would not fit the lock time.
+    assign no_tone = ((first == 7'd0) && (decided == 7'd127)) || ((first == 7'd127) && (decided == 7'd0));
 
     // COMBINE IN 1/GM
-    // code = round(m - 1.75 h^2 / (2 (B + m)) + 1/2) with m = S/2, h = D/2, S = c1 + c2, D = c2 - c1.
-    // Rounding adds another half, so code = floor(N / (16 A)) with A = 2B + S and
-    // N = 8 (S + 2) A - 7 D^2. N is positive for passes in 1..126 and the quotient
-    // lies in 0..127, so seven restoring steps on floor(N / 16) / A give it exactly.
-    logic [7:0]          sum;
-    logic [6:0]          spread;
-    logic [SPAN_BITS-1:0] span;
-    logic [NUM_BITS-1:0] numerator;
-    logic [NUM_BITS-1:0] remainder;
-    logic [NUM_BITS-1:0] divisor;
-    logic [6:0]          combined;
+    logic [6:0] combined;
 
-    always_comb begin
-        sum       = {1'b0, first} + {1'b0, code};
-        spread    = (code > first) ? code - first : first - code;
-        span      = sum + SPAN_BITS'(2 * BASE_CURRENT);
-        numerator = (((sum + 2) * span) << 3) - 7 * spread * spread;
-        divisor   = span;
-        remainder = numerator >> 4;
-        for (int i = 6; i >= 0; i--) begin
-            combined[i] = remainder >= (divisor << i);
-            if (combined[i]) remainder = remainder - (divisor << i);
-        end
-    end
+    lumquad_cal_combine #(.BASE_CURRENT(BASE_CURRENT)) combine (
+        .first(first), .second(code), .combined(combined)
+    );
 
     // SEARCH
     always_ff @(posedge clk or negedge run_n) begin
@@ -98,14 +79,14 @@ module lumquad_cal #(
                         trial <= trial >> 1;
                         code  <= decided | (trial >> 1);
                         if (trial[0]) begin
-                            if (end_code) begin
-                                state <= SETTLE;
-                                code  <= 7'(RESET_CODE);
-                            end else if (state == PASS1) begin
+                            if (state == PASS1) begin
                                 state <= PASS2;
                                 first <= decided;
                                 trial <= 7'b1000000;
                                 code  <= 7'b1000000;
+                            end else if (no_tone) begin
+                                state <= SETTLE;
+                                code  <= 7'(RESET_CODE);
                             end else begin
                                 state <= COMBINE;
                                 code  <= decided;
@@ -145,5 +126,45 @@ module lumquad_cal #(
         else        fire_fall <= (state == PASS2);
 
     assign cmp_clk = (fire_rise & clk) | (fire_fall & ~clk);
+
+endmodule
+
+
+// Combined code of two passes, taken in 1/gm with half an LSB of centring.
+module lumquad_cal_combine #(
+    parameter int BASE_CURRENT = 12  // DAC base current in LSB
+) (
+    input  logic [6:0] first,
+    input  logic [6:0] second,
+    output logic [6:0] combined
+);
+
+    localparam int SPAN_BITS = $clog2(2 * BASE_CURRENT + 255);
+    localparam int NUM_BITS  = SPAN_BITS + 11;
+
+    // code = round(m - 1.75 h^2 / (2 (B + m)) + 1/2) with m = S/2, h = D/2, S = c1 + c2, D = c2 - c1.
+    // Rounding adds another half, so code = floor(N / (16 A)) with A = 2B + S and
+    // N = 8 (S + 2) A - 7 D^2. N is positive for every pair of passes, and seven restoring
+    // steps on floor(N / 16) / A give the quotient exactly up to 127. Both passes at 127
+    // give 128, which the steps saturate to 127.
+    logic [7:0]           sum;
+    logic [6:0]           spread;
+    logic [SPAN_BITS-1:0] span;
+    logic [NUM_BITS-1:0]  numerator;
+    logic [NUM_BITS-1:0]  remainder;
+    logic [NUM_BITS-1:0]  divisor;
+
+    always_comb begin
+        sum       = {1'b0, first} + {1'b0, second};
+        spread    = (second > first) ? second - first : first - second;
+        span      = sum + SPAN_BITS'(2 * BASE_CURRENT);
+        numerator = (((sum + 2) * span) << 3) - 7 * spread * spread;
+        divisor   = span;
+        remainder = numerator >> 4;
+        for (int i = 6; i >= 0; i--) begin
+            combined[i] = remainder >= (divisor << i);
+            if (combined[i]) remainder = remainder - (divisor << i);
+        end
+    end
 
 endmodule

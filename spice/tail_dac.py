@@ -6,7 +6,7 @@ BITS = 7
 REPLICAS = 16  # units on the bias mirror's unit line
 UNIT = "sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 SWITCH = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-BASE_W, BASE_L, BASE_UA, BASE_UNITS = 3.5, 3, 3.35, 15
+BASE_W, BASE_L, BASE_UA, BASE_UNITS = 2.92, 3, 2.7, 12
 
 REPLICA_BEGIN = "* Written by spice/tail_dac.py down to the end marker; edit the script, not these lines."
 REPLICA_END = "* End of the lines written by spice/tail_dac.py."

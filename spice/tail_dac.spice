@@ -2,7 +2,7 @@
 .subckt tail_dac vss tail vbn vbn_unit code0 code1 code2 code3 code4 code5 code6
 
 * BASE
-Xbase tail vbn vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 3.35 uA, 15 units
+Xbase tail vbn vss vss sky130_fd_pr__nfet_01v8 W=2.92 L=3 nf=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ 2.7 uA, 12 units
 
 * UNIT CELLS
 * Each cell is a W=0.42 L=4 sink on vbn_unit (0.227 uA, about 0.14 V of VDS,sat) under a W=0.42 L=0.5 switch.
