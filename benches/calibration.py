@@ -49,6 +49,7 @@ stop = RESET + CYCLES * PERIOD
 ngspice("search", ["filter_core.spice", "cosim.spice"], "\n".join([
     ".options method=gear reltol=1e-4",
     ".control",
+    "set num_threads=1",
     "save v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)",
     f"tran 20n {stop:.6g} 0 20n",
     "wrdata search.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)",
@@ -65,7 +66,7 @@ except NotLocked as failure:
 
 # BAND-PASS PEAK AGAINST CODE
 def sweep(codes):
-    lines = [".control"]
+    lines = [".control", "set num_threads=1"]
     for trial in codes:
         lines += [f"alterparam code = {trial}", "reset", "op",
                   "let hold_y = abs(v(xcore.y) - v(xcore.hold_y)) / 1k",

@@ -5,6 +5,7 @@
 * an end code without a sign change stops the run. Each analysis opens a new plot, so the search keeps its
 * state in variables, not vectors.
 .control
+set num_threads=1
 set trim = 0
 set step = 64
 while $step ge 1
