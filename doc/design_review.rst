@@ -22,7 +22,8 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
        did not keep ngspice out of the second state, so the AC and noise decks hold y and zn1 at DC through
        1 TH and check the hold current instead (see the notes). A latch-release device was added to the core
        as well.
-     - ``startup`` at every corner; the hold check in every trim search
+     - ``startup`` at every corner, from a supply ramp and from the second state with reset released; the
+       hold check in every trim search
    * - 2
      - ss, 1.62 V, -40 C: regular PMOS loads leave the pair about 60 mV of VDS.
      - blocks Q
@@ -70,9 +71,10 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
    * - 10
      - With no tone both passes end at end codes and the mean would lock mid-range.
      - minor
-     - A pass that ends at 0 or 127 restores the reset code and searches again; the deck trim searches
-       stop at an end code without a sign change.
-     - logic testbench, no-tone cases; every trim search
+     - Only passes that end at opposite end codes restore the reset code and search again; a single pass
+       at an end code is combined as it stands, so a large offset still locks in 48 cycles. The deck trim
+       searches stop at an end code without a sign change.
+     - logic testbench: no-tone, end-code and combine cases; every trim search
    * - 11
      - CPU time of the model bench and of a fault aimed at the mismatch row.
      - minor

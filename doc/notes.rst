@@ -73,10 +73,46 @@ In the CI run the search locked on the ideal code at tt, 1 LSB high at ff_hot an
 The code-error limit applies at tt only, and f0 stays inside its limit at every corner, but a delay that
 tracks the follower, for example a replica of its output stage, would take this error out.
 
-Transient operating point of the THD deck
------------------------------------------
+Transient operating point of the THD and power decks
+-----------------------------------------------------
 
-The THD transient starts from an operating point with the reset clamps on. In the CI run ngspice reached
-it only by its transient fallback (signoff prints a note). The deck runs 38 us after the release and
-takes its THD from the last 8 periods, so the start does not reach the figure, but the fallback is noted
-here because a floating node would go unseen.
+The THD and power transients start in reset. A transient's operating point takes each pulse source at its
+value at time zero, not its DC value, so it is always solved with the clamps on, whatever the reset
+source's DC value. With the hold open, in a deck that solves only that state at ss_cold, ngspice's
+Newton, gmin and source stepping all fail and it falls back to a transient operating point. A full
+.nodeset taken from a solved state did not bring back direct Newton either.
+
+Fix: both decks hold y and zn1 at vcm with an .ic while the operating point is solved, as the clamps do.
+ngspice then converges by gmin stepping at tt, ss_cold and ff_hot, and no run falls back.
+
+Start-up from the second DC state
+---------------------------------
+
+The start-up bench now has a second case that begins with the supplies up, reset released, and y and
+zn1 at 0 V. With the latch release the loop settles in 7.3 us at tt, 5.9 us at ss_cold and 8.4 us at
+ff_hot, so that case sets the bench's figure. With the release device removed, the same case stays at
+y = 0 V with zn1 at 1.78 V to the end of the run, and the settling script fails. With the release
+device in place, an operating point with reset released and a .nodeset of 0 V on y and zn1 reaches the
+working state at tt and ss_cold; without it, the operating point lands in the second state.
+
+DAC range
+---------
+
+With a base of 15 units the tail current spanned 9.5 to 1 from the top code to code 0, short of the 10
+that the search needs. The base is now 12 units. Scaling the base device's width by 12/15 (W = 2.8 um)
+gave only 11.5 units at tt, so it is W = 2.92 um at L = 3 um, which gives 11.7 to 12.6 units and a span
+of 11.1 to 11.8 at tt, ss_cold, ff_hot and the two crossings. The trim search moves by 3 codes (30 at tt,
+10 at the cold crossing and at sf, 1.62 V, -40 C with low R and C, 63 at the hot crossing). At code 10
+of the cold crossing one step moves f0 by 2.0 %, within the 2.2 % budget.
+
+Code error at tt and ff_hot
+---------------------------
+
+The whole-circuit search locks 2 LSB high at tt (31 against 29, f0 = 323.4 kHz) and at ff_hot (22 against
+20, f0 = 326.0 kHz), and on the ideal code at ss_cold (38). The main branch with the 15-unit base gives
+the same error at tt (28 against 26), so it comes from the conveyor resize, not from the DAC. At 318 kHz
+and tt, bp - bpn lags y by 52 mrad (26 ns), and by 41 mrad at ss_cold and 65 mrad at ff_hot, while the
+fixed RC delays the comparator clock most at ss_cold and least at ff_hot. The passes ended at 27 and 34
+at tt, which combine to 30.75, about 1 LSB above y's phase null at 29.7. A comparator clock delay that
+tracks the follower, the second review's own cell, is the fix. Lengthening the RC for tt alone would
+move ss_cold low.
