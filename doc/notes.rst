@@ -89,7 +89,7 @@ Start-up from the second DC state
 ---------------------------------
 
 The start-up bench now has a second case that begins with the supplies up, reset released, and y and
-zn1 at 0 V. With the latch release the loop settles in 7.3 us at tt, 5.9 us at ss_cold and 8.4 us at
+zn1 at 0 V. With the latch release the loop settles in 7.6 us at tt, 6.4 us at ss_cold and 8.9 us at
 ff_hot, so that case sets the bench's figure. With the release device removed, the same case stays at
 y = 0 V with zn1 at 1.78 V to the end of the run, and the settling script fails. With the release
 device in place, an operating point with reset released and a .nodeset of 0 V on y and zn1 reaches the
