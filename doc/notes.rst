@@ -83,7 +83,8 @@ Newton, gmin and source stepping all fail and it falls back to a transient opera
 .nodeset taken from a solved state did not bring back direct Newton either.
 
 Fix: both decks hold y and zn1 at vcm with an .ic while the operating point is solved, as the clamps do.
-ngspice then converges by gmin stepping at tt, ss_cold and ff_hot, and no run falls back.
+ngspice then converges by gmin stepping at tt and ff_hot and by source stepping at ss_cold, the last
+step before the fallback, so the margin there is small.
 
 Start-up from the second DC state
 ---------------------------------
