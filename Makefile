@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 .PHONY: setup calibrate crossings mismatch test unit layout signoff pending clean
 
 setup:
-	$(PYTHON) -m pip install --quiet scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
 
 # Whole-circuit calibration at the typical corner: prints code, f0 and Q
 calibrate: setup

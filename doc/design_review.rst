@@ -88,3 +88,96 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
        range measured here is 34 to 211 uS at ss, 1.62 V, 85 C, against about 100 uS needed at the
        typical point.
      - listed in ``signoff/pending``
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit (c419d1a) was reviewed from a clean-clone CI run and from whole-circuit
+calibrations at the crossings, and a second reading estimated the mismatch terms from the kit's slopes.
+The numbers below follow that review; the second review's case 1 closes the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fixed 100 kOhm and 0.3 pF comparator clock delay does not track the followers: 2 LSB low at
+       ss_cold and at the hot crossing.
+     - degrades margin
+     - ``spice/clock_delay.spice``, a leaf cell whose ramp is set by devices that track the follower delay.
+     - ``clock_delay`` and ``calibration`` at the three corners; the four crossings in
+       ``sweeps/crossings.md``
+   * - 2
+     - ZN1 copy error of 0.22 to 0.37 uA sigma puts 4 to 7 mV sigma into BP-XN.
+     - blocks f0 across mismatch
+     - Three W=8 L=5 output and copy units on a 4.5 uA standing current (see the notes for the attempts).
+     - ``copy_error_zn1`` and ``offset_bpxn``, 30 samples at each corner
+   * - 3
+     - The cold crossing locks at code 7 of 127, so a pass pushed down by 2 to 3 sigma of offset ends at
+       code 0 and the search never ends.
+     - blocks f0 across mismatch
+     - DAC base of 12 units (span 11.1 to 11.8) and the offsets within budget. The calculation is in the
+       notes.
+     - ``sweeps/mismatch.md`` at tt and both crossings; the DAC range calculation in the notes
+   * - 4
+     - No bench starts in the second DC state with reset released.
+     - degrades margin
+     - None needed: the latch release lifts y. Removing the release device makes the case fail.
+     - ``startup`` at every corner, second case
+   * - 5
+     - The thd and power transients reached their operating point by ngspice's transient fallback.
+     - minor
+     - y and zn1 held at vcm by .ic while the operating point in reset is solved.
+     - ``thd`` and ``power`` logs, with no fallback at the three corners
+   * - 6
+     - The 16 replica DAC cells had no generator, tail_dac had unused ports and the core an unused
+       inverted code.
+     - minor
+     - ``spice/tail_dac.py`` writes both files; vdd, codeb and the inverters are gone.
+     - ``tests/test_generated.py``
+   * - 7
+     - The pending row for the crossings named ff at 1.98 V.
+     - minor
+     - The crossings are ss, 1.62 V, -40 C with low R and C, ff, 1.62 V, 85 C with high R and C, and the
+       hot and cold crossings.
+     - ``sweeps/crossings.toml`` and ``sweeps/crossings.md``
+   * - 8
+     - The xn loop's W=6 L=0.5 pairs gave about 6.3 mV sigma, so a 3 sigma part could never be nulled.
+     - blocks f0 across mismatch
+     - Both pairs at W=24 L=4, loads at W=12 L=4.
+     - ``offset_xp_follower``, ``offset_xn_loop`` and ``offset_bpxn`` at the three corners
+   * - 9
+     - A class-A output at 9 uA would need nine times the area for the copy budget, moving its pole under
+       the crossover.
+     - blocks fix 2
+     - Standing current halved to 4.5 uA so that less area is needed; the xn Cc grew to 2.9 pF to keep
+       margin. Class-AB was not needed.
+     - ``stability``, ``noise`` and ``thd`` at the three corners
+   * - 10
+     - The DAC span of 9.5 is short of the search's need, and a pass at an end code restarted forever.
+     - blocks lock at the crossings
+     - Base of 12 units; only passes at opposite end codes restart.
+     - ``logic`` end-code and combine cases; ``sweeps/mismatch.md``
+   * - 11
+     - On the held core the BP-XN reading had the ZN1 term in the hold and the 1 uA guard voided about one
+       sample in six.
+     - wrong inputs to the mismatch figures
+     - ``benches/offsets.sp`` adds 2 R1 I_hold (sign checked against a transient settle at four samples,
+       see the notes); the hold guard is 20 uA.
+     - ``offset_bpxn`` at the three corners
+   * - 12
+     - The ota configuration's row cannot fail for a layout slip that keeps LVS.
+     - minor
+     - The layout fault (``tests/faults/ota_drain_on_mirror.patch``) straps a drain to the wrong net and is
+       caught by LVS.
+     - ``signoff run signoff/ota.toml``, faults
+   * - case 1
+     - High R and C at 85 C with 3 sigma offsets: one pass must reach a code the DAC did not give.
+     - blocks f0 across mismatch at a crossing
+     - DAC base of 12 units.
+     - ``sweeps/mismatch.md`` at the hot crossing; ``model_mc`` is not built yet
