@@ -28,15 +28,13 @@ xr1 bpn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.09
 
 * COMPARATOR
 xcomparator vdd vss bp bpn cmp_clk_buffered cmp_q_raw strongarm
-xclock_gate cmp_clk_delayed vss vss vdig vdig cmp_clk_buffered sky130_fd_sc_hd__clkbuf_1
 xdecision_buffer cmp_q_raw vss vss vdig vdig cmp_q sky130_fd_sc_hd__buf_1
 
 * COMPARATOR CLOCK DELAY
-* The followers put bp and bpn about 20 ns behind y at 318 kHz, which alone would lock f0 about 2 %
-* high. Firing the comparator that much after the tone's crossing makes the search null y itself,
-* whose phase zero and peak coincide.
-xdelay_r cmp_clk cmp_clk_delayed vss sky130_fd_pr__res_high_po_0p35 L=99.5 $ 100 kOhm
-xdelay_c cmp_clk_delayed vss sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 $ 0.3 pF, 21 ns to half swing
+* bp and bpn lag y by one follower delay, so the comparator fires a little more than that after the tone's
+* crossing and the search lands on bp's peak. The cell is made of xn load devices so that its delay
+* follows the followers over the corners.
+xclock_delay vdd vss vdig cmp_clk cmp_clk_buffered vbn clock_delay
 
 * CODE INVERTERS
 xcode_inv0 code0 vss vss vdig vdig code_off0 sky130_fd_sc_hd__inv_1
