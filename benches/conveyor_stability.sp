@@ -6,6 +6,7 @@ lumquad loop stability of each conveyor follower
 .include ../spice/tail_dac.spice
 .include ../spice/bias_mirror.spice
 .include ../spice/strongarm.spice
+.include ../spice/clock_delay.spice
 .include receiver.spice
 .include held_core.spice
 .include static_code.spice
