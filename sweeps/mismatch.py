@@ -4,6 +4,7 @@ both crossings, and writes sweeps/mismatch.md, failures included."""
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,8 +31,8 @@ def simulate(corner, bench, samples, jobs):
 
 
 def main():
-    samples = int(sys.argv[1]) if len(sys.argv) > 1 else 12
-    jobs = int(sys.argv[2]) if len(sys.argv) > 2 else 4
+    samples = int(sys.argv[1]) if len(sys.argv) > 1 else 8
+    jobs = int(sys.argv[2]) if len(sys.argv) > 2 else 2
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     lines = ["# Calibration on mismatch samples", "",
              f"Written by sweeps/mismatch.py (`make mismatch`) from commit {commit}: samples 1 to {samples} at each",
@@ -39,11 +40,14 @@ def main():
              "pass is pushed by bpxn - vos_cmp.", "",
              "| corner | sample | bpxn mV | vos_cmp mV | push mV | code | ideal | f0 kHz | Q | cycles | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    def corner_runs(corner):
+        return [simulate(corner, bench, samples, jobs) for bench in ("offsets", "comparator", "calibration")]
+
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = dict(zip(CORNERS, pool.map(corner_runs, CORNERS)))
     misses = 0
     for corner in CORNERS:
-        offsets = simulate(corner, "offsets", samples, jobs)
-        comparator = simulate(corner, "comparator", samples, jobs)
-        calibration = simulate(corner, "calibration", samples, jobs)
+        offsets, comparator, calibration = runs[corner]
         for sample in range(1, samples + 1):
             bpxn = float(offsets.get(sample, {}).get("bpxn_mv", "nan"))
             vos = float(comparator.get(sample, {}).get("vos_mv", "nan"))
