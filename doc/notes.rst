@@ -71,7 +71,8 @@ The comparator clock delay is a fixed RC, while the follower delay it stands for
 In the CI run the search locked on the ideal code at tt, 1 LSB high at ff_hot and 2 LSB low at ss_cold
 (f0 = 312.6 kHz, 1.7 % low), where the delay is longest (high R and C) and the followers are fastest.
 The code-error limit applies at tt only, and f0 stays inside its limit at every corner, but a delay that
-tracks the follower, for example a replica of its output stage, would take this error out.
+tracks the follower, for example a replica of its output stage, would take this error out. That is the
+clock delay cell below.
 
 Transient operating point of the THD and power decks
 -----------------------------------------------------
@@ -116,7 +117,43 @@ and tt, bp - bpn lags y by 52 mrad (26 ns), and by 41 mrad at ss_cold and 65 mra
 fixed RC delays the comparator clock most at ss_cold and least at ff_hot. The passes ended at 27 and 34
 at tt, which combine to 30.75, about 1 LSB above y's phase null at 29.7. A comparator clock delay that
 tracks the follower, the second review's own cell, is the fix. Lengthening the RC for tt alone would
-move ss_cold low.
+move ss_cold low. The cell below took the error at tt to 1 LSB.
+
+Tracking comparator clock delay
+-------------------------------
+
+The first cut of ``spice/clock_delay.spice`` gave 16 ns at tt against a 25.5 ns follower delay and moved
+only from 12 to 19 ns over the corners, where the followers moved from 19 to 35 ns. Its W=2 L=1 sense
+device ran at 5 uA, above weak inversion, and the search locked at 28 against 26 at tt. The cell now
+builds its ramp from copies of the xn load device (W=12 L=4): sixteen units share 2.5 uA to set the start
+level, the ramp is their gate capacitance, and four units trip at one 5 uA vbn unit, so the step follows
+the load device's 1/gm.
+
+- At ss_cold the ramp stuck at 0 V, because a regular PMOS reset switch with 0.72 V of gate drive could
+  not carry the ramp current. The current is now steered to vdd while clk is low, and the reset switch
+  carries none.
+- Tracking the follower delay alone still locked one code high at tt and ss_cold, because y's phase zero
+  lies about 0.4 codes above bp's peak. ``benches/clock_delay.sp`` therefore prints the firing delay that
+  lands the search on bp's peak, and the cell is sized against that.
+- One code is worth 3.3 ns of delay at ff_hot_rc_high (code 68) and 28 ns at ss_cold_rc_low, so tracking
+  matters most at the hot corners with high capacitance. A MIM in the ramp was dropped because the load
+  gates alone follow the followers better from ss to ff at 85 C.
+
+The search rounds each pass and then their combination, so up to one code of error remains even with a
+delay that tracks exactly.
+
+Conveyor layout
+---------------
+
+- The first drawn conveyor lost 8 degrees of xp margin (46.1 at tt, 43.9 at ff_hot). p_g, the gate
+  node of the xp output devices, carried 63 fF of wiring and each 10 fF there costs about one degree. Its
+  cascodes, output devices and loads are now stacked across the well edge with their drains contacted
+  only at the foot, and p_g has 18.5 fF (46.8 degrees at ff_hot).
+- li and m1 straps running the full height of the fingered cascodes coupled drain to source and gate.
+  m1 now covers a 1 um foot with a narrow li strap above it.
+- The startup bench probed conveyor devices by name, which extraction renumbers. It now reads the tail
+  and sink branches as their drain node voltages.
+- LVS refused the schematic's estimated wire capacitors, which went with the layout as planned.
 
 Conveyor offsets over budget
 ----------------------------
@@ -151,3 +188,67 @@ formula first written from the review subtracted 2 R1 I_hold and disagreed with 
 the hold open by 4.4 to 9.8 mV on four samples at tt. With the current counted out of zn1 into the hold the
 term adds, and the figure matched the settled bp - bpn within 0.11 mV on the same samples (-3.61 against
 -3.65 mV, 4.05 against 4.14 mV). ``benches/offsets.sp`` uses the checked sign.
+
+DAC range against the offsets
+-----------------------------
+
+A pass ends where the comparator's input offset equals bp - bpn at its firing instant. With a 20 mV tone
+that is 40 mV u/(1 + u^2), where u = Q (r - 1/r) and r is f0 over 318 kHz, so no code can null more than
+20 mV and a small offset d moves f0 by about d/(80 mV Q). The push on a pass is BP-XN less the comparator
+offset. On the 30 fixed-seed samples of the offset benches, with the drawn conveyor and OTA, it has a mean
+of 0.10 mV and a sigma of 2.90 mV at the hot crossing, and 0.30 mV and 2.91 mV at the cold crossing
+(``signoff sim sweeps/crossings.toml offsets comparator --corner CORNER --samples 30``). We take
+3 sigma plus the mean, 9.0 mV, so u = 0.238.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Hot crossing
+     - Cold crossing
+   * - Q and ideal code at the nominal sample
+     - 0.785, code 62
+     - 1.326, code 10
+   * - f0 of the pass over 318 kHz, pushed up or down
+     - 1.163 or 0.860
+     - 1.094 or 0.914
+   * - gm of the pass over gm at the ideal code (f0 squared)
+     - 1.354 or 0.739
+     - 1.197 or 0.836
+   * - tail current ratio, gm growing as I^0.65
+     - 1.59 or 0.63
+     - 1.32 or 0.76
+   * - tail units at the ideal code (base 12)
+     - 74
+     - 22
+   * - code where the pass ends
+     - 106 or 35
+     - 17 or 4.7
+   * - with 3 sigma of the ideal code's own spread (4.1 and 1.2 codes sigma) added in quadrature
+     - 109 (upper pass)
+     - 3.8 (lower pass)
+
+Each pass therefore ends inside codes 1 to 126 at both crossings, with 17 codes to spare at the top and
+2.8 at the bottom. With the old base of 15 units the lower pass at the cold crossing would end at code 1.7
+before the ideal code's spread, and with the first circuit's 9 mV sigma of offset (27 mV at 3 sigma) no
+code could null a 3 sigma part at all. The DAC step at code 10 of the cold crossing is 2.0 % of f0,
+within the 2.2 % budget.
+
+Crossing runs
+-------------
+
+``make crossings`` runs the shortest bench of each block and the whole-circuit calibration at the four
+crossings and writes ``sweeps/crossings.md``. Its first run (at 0e580e1) found three failures.
+
+- xp phase margin of 43.7 degrees at the cold crossing (ff, 1.62 V, -40 C, low R and C), where fast cold
+  devices pushed the xp crossover to 21.6 MHz. The xp Cc went from 2.5 to 2.8 pF (attempts: 3.3 pF gave
+  56.8 degrees but lengthened the xp delay by 4 ns, 2.8 pF gives 49.6 degrees at the cold crossing).
+- Code error of 2 at ff_hot_rc_high (ff, 1.62 V, 85 C, high R and C: 70 against 68, f0 = 320.7 kHz, and
+  321.8 kHz with the 2.8 pF Cc). One code is worth only 3.3 ns of delay at code 68, and the clock delay
+  cell there is 6.4 ns shorter than the firing delay, because the xn follower slows by 16 % from ss to
+  ff at 85 C while the cell, built from load devices, slows by 7 %. f0 stays 1.2 % from 318 kHz. This
+  stays in ``signoff/pending``: a cell that also follows the xn pair's gm is the next step.
+- Q of 1.441 at ss_cold_rc_low (ss, 1.62 V, -40 C, low R and C), against at most 1.4. After the search
+  Q is about 1/(2 pi f0 R1 C1), so it follows the RC product alone. The two crossings that set its ends
+  give 1.441 and 0.718, a ratio of 2.01, while the row allows exactly 2, so no choice of the nominal R1
+  or C1 brings both inside. This stays in ``signoff/pending``.

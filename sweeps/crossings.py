@@ -21,7 +21,8 @@ def run(corner, bench):
     log = done.stdout + done.stderr
     figures = [line.split(": ", 1)[1] for line in log.splitlines() if line.startswith(f"{bench} {corner}: ")]
     rows = [ROW.match(line).groups() for line in log.splitlines() if ROW.match(line)]
-    failed = done.returncode != 0 or "SIGNOFF ERROR" in log or "failed" in log or not figures
+    # signoff sim exits non-zero for a missed row too; that is counted from the rows.
+    failed = "SIGNOFF ERROR" in log or "runs failed" in log or "Traceback" in log or not figures
     return corner, bench, figures, rows, failed, log
 
 

@@ -1,5 +1,6 @@
 """Runs the whole-circuit calibration and the offset benches on the first mismatch samples at tt and
-both crossings, and writes sweeps/mismatch.md, failures included."""
+both crossings, and writes sweeps/mismatch.md, failures included. With --report it reads the runs already
+in build/mismatch instead."""
 
 import re
 import subprocess
@@ -16,7 +17,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)")
 def figures(folder):
     """Figures printed by each sample's run, by sample number."""
     found = {}
-    for log in folder.glob("*_sample_*/run.log"):
+    for log in [*folder.glob("*_sample_*/run.log"), *folder.glob("*_sample_*/command.log")]:
         sample = int(log.parent.name.rsplit("_", 1)[1])
         found[sample] = dict(FIGURE.match(line).groups() for line in log.read_text().splitlines() if FIGURE.match(line))
     return found
@@ -24,6 +25,8 @@ def figures(folder):
 
 def simulate(corner, bench, samples, jobs):
     out = ROOT / "build" / "mismatch" / f"{corner}_{bench}"
+    if "--report" in sys.argv:
+        return figures(out / "spec" / bench)
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
                            "-j", str(jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout + done.stderr, flush=True)
@@ -31,8 +34,9 @@ def simulate(corner, bench, samples, jobs):
 
 
 def main():
-    samples = int(sys.argv[1]) if len(sys.argv) > 1 else 8
-    jobs = int(sys.argv[2]) if len(sys.argv) > 2 else 2
+    numbers = [int(argument) for argument in sys.argv[1:] if argument.isdigit()]
+    samples = numbers[0] if numbers else 8
+    jobs = numbers[1] if len(numbers) > 1 else 2
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     lines = ["# Calibration on mismatch samples", "",
              f"Written by sweeps/mismatch.py (`make mismatch`) from commit {commit}: samples 1 to {samples} at each",
