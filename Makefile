@@ -12,10 +12,10 @@ calibrate: setup
 	signoff sim signoff/lumquad.toml calibration --corner tt
 
 # Outside CI, each writing a committed record under sweeps/: the shortest bench of each block and the
-# calibration at the four crossings (about 40 CPU minutes), and the calibration on the first 8 mismatch
+# calibration at the four crossings (about 40 CPU minutes, four runs at once), and the calibration on the first 8 mismatch
 # samples at tt and both crossings (about 2.5 CPU hours), three corners at once on two cores each
 crossings: setup layout
-	$(PYTHON) sweeps/crossings.py 3
+	$(PYTHON) sweeps/crossings.py 4
 
 mismatch: setup layout
 	$(PYTHON) sweeps/mismatch.py 8 2

@@ -252,3 +252,10 @@ crossings and writes ``sweeps/crossings.md``. Its first run (at 0e580e1) found t
   Q is about 1/(2 pi f0 R1 C1), so it follows the RC product alone. The two crossings that set its ends
   give 1.441 and 0.718, a ratio of 2.01, while the row allows exactly 2, so no choice of the nominal R1
   or C1 brings both inside. This stays in ``signoff/pending``.
+
+The whole-circuit calibration on samples 1 to 8 (``make mismatch``, ``sweeps/mismatch.md``, run at
+0e580e1 with the 2.5 pF xp Cc) holds this: every sample at tt and at both crossings locks in 48 cycles,
+including sample 3, whose push of -6.6 mV is the largest negative push of the 30 samples at both
+crossings, and sample 8 (+4.9 mV, the fourth largest positive). f0 lies between 316.6 and 324.4 kHz. One
+sample misses the one-code goal: sample 8 at the hot crossing locks at 59 against 57 (f0 = 321.1 kHz),
+where one code is worth 4 ns of clock delay and the cell is already 1.4 ns short at the nominal sample.
