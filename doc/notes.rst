@@ -248,10 +248,13 @@ crossings and writes ``sweeps/crossings.md``. Its first run (at 0e580e1) found t
   cell there is 6.4 ns shorter than the firing delay, because the xn follower slows by 16 % from ss to
   ff at 85 C while the cell, built from load devices, slows by 7 %. f0 stays 1.2 % from 318 kHz. This
   stays in ``signoff/pending``: a cell that also follows the xn pair's gm is the next step.
-- Q of 1.441 at ss_cold_rc_low (ss, 1.62 V, -40 C, low R and C), against at most 1.4. After the search
-  Q is about 1/(2 pi f0 R1 C1), so it follows the RC product alone. The two crossings that set its ends
-  give 1.441 and 0.718, a ratio of 2.01, while the row allows exactly 2, so no choice of the nominal R1
-  or C1 brings both inside. This stays in ``signoff/pending``.
+- Q of 1.441 at ss_cold_rc_low (ss, 1.62 V, -40 C, low R and C), against at most 1.4, and 1.437 with the
+  2.8 pF Cc. After the search Q is about 1/(2 pi f0 R1 C1), so it follows the RC product alone. The two
+  crossings that set its ends give 1.437 and 0.715, a ratio of 2.01, while the row allows exactly 2, so
+  no choice of the nominal R1 or C1 brings both inside. This stays in ``signoff/pending``.
+
+The second run, at c07e904 with the 2.8 pF Cc, is the committed record: every margin is at least 47.4
+degrees, and the two misses above remain (the four psrr_stretch lines are stretch goals).
 
 The whole-circuit calibration on samples 1 to 8 (``make mismatch``, ``sweeps/mismatch.md``, run at
 0e580e1 with the 2.5 pF xp Cc) holds this: every sample at tt and at both crossings locks in 48 cycles,
