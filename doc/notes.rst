@@ -253,7 +253,7 @@ crossings and writes ``sweeps/crossings.md``. Its first run (at 0e580e1) found t
   crossings that set its ends give 1.437 and 0.715, a ratio of 2.01, while the row allows exactly 2, so
   no choice of the nominal R1 or C1 brings both inside. This stays in ``signoff/pending``.
 
-The second run, at c07e904 with the 2.8 pF Cc, is the committed record: every margin is at least 47.4
+The second run, at c07e904 with the 2.8 pF Cc, is the committed record: every margin is at least 47.5
 degrees, and the two misses above remain (the four psrr_stretch lines are stretch goals).
 
 The whole-circuit calibration on samples 1 to 8 (``make mismatch``, ``sweeps/mismatch.md``, run at
