@@ -262,3 +262,16 @@ including sample 3, whose push of -6.6 mV is the largest negative push of the 30
 crossings, and sample 8 (+4.9 mV, the fourth largest positive). f0 lies between 316.6 and 324.4 kHz. One
 sample misses the one-code goal: sample 8 at the hot crossing locks at 59 against 57 (f0 = 321.1 kHz),
 where one code is worth 4 ns of clock delay and the cell is already 1.4 ns short at the nominal sample.
+
+xn loop offset on the drawn conveyor
+------------------------------------
+
+The first CI run with the drawn conveyor (7747c8e, extracted, 30 samples) gave 1.90 mV sigma for the xn
+loop at tt, 1.92 mV at ss_cold and 1.91 mV at ff_hot, against 1.19 to 1.21 mV on the schematic. The
+layout draws each pair device as two W=12 halves in an ABBA pattern, and the kit draws a separate
+mismatch for each half. With the schematic split the same way the figure was 1.42 mV at tt, so part of
+the rise is the halves' own spread and part is the draw of samples, which changes with every device
+that extraction adds or renumbers. The BP-XN offset that this term feeds stays within its 3 mV budget on
+the drawn conveyor (2.61 mV at ss_cold and 2.33 mV at ff_hot). The row stays in ``signoff/pending``
+with these figures. Larger xn pairs would cut it, at the cost of xn margin, which is 45.8 degrees at
+ss_cold today.
