@@ -149,7 +149,8 @@ The numbers below follow that review; the second review's case 1 closes the tabl
    * - 8
      - The xn loop's W=6 L=0.5 pairs gave about 6.3 mV sigma, so a 3 sigma part could never be nulled.
      - blocks f0 across mismatch
-     - Both pairs at W=24 L=4, loads at W=12 L=4.
+     - Both pairs at W=24 L=4, loads at W=12 L=4. The xn loop meets its 1.5 mV on the schematic but gives
+       1.9 mV on the drawn conveyor, so that row stays pending; BP-XN, which it feeds, is met.
      - ``offset_xp_follower``, ``offset_xn_loop`` and ``offset_bpxn`` at the three corners
    * - 9
      - A class-A output at 9 uA would need nine times the area for the copy budget, moving its pole under

@@ -19,7 +19,7 @@ their combination in 1/gm, so the comparator's offset and the BP-XN offset cance
                                                                                    R1
   iref 5 uA --> bias mirror --> conveyor, OTA, 7-bit tail DAC               v2 (vcm)
 
-  clk --> search logic --> cmp_clk --> 21 ns RC delay --> StrongARM (bp against bpn) --> cmp_q
+  clk --> search logic --> cmp_clk --> clock delay cell --> StrongARM (bp against bpn) --> cmp_q
                       \--> code[6:0] --> tail DAC          locked
 ```
 
@@ -28,45 +28,59 @@ the typical code.
 
 ## Results
 
-All figures below are from one `signoff run signoff/lumquad.toml` (the run that `.ci/run` makes), on
-the schematic netlists with estimated wire loads; no block is drawn yet, so no figure is extracted. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C,
-low R and C).
+Every figure below is from the `.ci/run` of commit 8e59415 in a clean clone with an empty HOME
+(`signoff run` on `signoff/lumquad.toml`, `signoff/dxccii.toml` and `signoff/ota.toml`). The conveyor
+(`dxccii`) and the OTA are drawn and simulated from their capacitance-only extraction; the conveyor's
+compensation and bias filters, the passives, the DAC, the bias mirror, the comparator and the clock delay
+are schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
+(ff, 1.98 V, 85 C, low R and C). Mismatch rows are the standard deviation of 30 fixed-seed samples.
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| locked code against the ideal code (LSB) | at most 1, tt | 0 (26 against 26) | 2 (33 against 35) | 1 (17 against 16) |
-| calibrated f0 (kHz) | 302.1 to 333.9 | 317.9 | 312.6 | 320.3 |
-| Q at the calibrated code | 0.7 to 1.4 | 0.99 | 0.84 | 1.21 |
-| lock time (clock cycles) | at most 60 | 48 | 48 | 48 |
-| supply rejection at 318 kHz (dB) | at least 30 (stretch 40) | 38.7 | 37.8 | 38.9 |
-| THD, 20 mVpp at f0 (%) | at most 1 | 0.052 | 0.035 | 0.21 |
-| output noise, 10 kHz to 3 MHz (uV rms) | at most 80 | 54.1 | 44.5 | 65.1 |
-| analog power (mW) | at most 0.4, tt | 0.265 | | |
-| phase margin, xp / xn loop (deg) | at least 45 | 65.0 / 69.0 | 70.0 / 73.4 | 61.0 / 67.2 |
-| start-up settling (us) | at most 20 | 0.47 | 1.97 | 0.29 |
-| search logic testbench failures, unknown outputs | 0, 0 | 0, 0 | | |
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| locked code against the ideal code (LSB) | at most 1, tt | 0 | | | extracted conveyor and OTA |
+| calibrated f0 (kHz) | 302.1 to 333.9 | 317.9 | 317.7 | 323.2 | extracted conveyor and OTA |
+| Q at the calibrated code | 0.7 to 1.4 | 1.01 | 0.82 | 1.27 | extracted conveyor and OTA |
+| lock time (clock cycles) | at most 60 | 48 | 48 | 48 | extracted conveyor and OTA |
+| supply rejection at 318 kHz (dB) | at least 30 (stretch 40) | 38.6 | 37.8 | 38.8 | extracted conveyor and OTA |
+| THD, 20 mVpp at f0 (%) | at most 1 | 0.16 | 0.042 | 0.46 | extracted conveyor and OTA |
+| output noise, 10 kHz to 3 MHz (uV rms) | at most 80 | 53.4 | 41.9 | 66.4 | extracted conveyor and OTA |
+| analog power (mW) | at most 0.4, tt | 0.282 | | | extracted conveyor and OTA |
+| phase margin, xp / xn loop (deg) | at least 45 | 57.2 / 48.0 | 63.2 / 45.8 | 52.2 / 53.4 | extracted conveyor and OTA |
+| start-up settling, slower of ramp and second state (us) | at most 20 | 8.40 | 6.19 | 8.20 | extracted conveyor and OTA |
+| trimmed f0, OTA configuration (kHz) | 302.1 to 333.9 | 318.0 | 320.5 | 319.0 | extracted OTA |
+| xp follower offset (mV) | at most 1.5 | 1.15 | 1.15 | 1.17 | extracted conveyor |
+| xn loop offset (mV) | at most 1.5 | 1.90 | 1.92 | 1.91 | extracted conveyor, missed, in `signoff/pending` |
+| ZN1 copy error (uA) | at most 0.1 | 0.063 | 0.079 | 0.054 | extracted conveyor |
+| ZP1 / ZN1 copy gain, relative | at most 0.03 | 0.022 / 0.006 | 0.027 / 0.007 | 0.019 / 0.005 | extracted conveyor |
+| comparator offset (mV) | at most 2 | 1.24 | 1.17 | 1.26 | schematic comparator |
+| BP-XN offset at the trimmed code (mV) | at most 3 | 2.42 | 2.61 | 2.33 | extracted conveyor and OTA |
+| search logic testbench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL |
 
-The noise figure comes from .noise with the comparator stopped, as it is after lock. The rows of the
-model (agreement with the transistors, f0 across mismatch) and of the search logic's OpenROAD flow are
-not built yet and stand in `signoff/pending`, with the layouts of the conveyor and the OTA. The code
-error at ss_cold is not a limit; it comes from the comparator clock delay, which is set for tt (see
-`doc/notes.rst`).
+The noise figure comes from .noise with the comparator stopped, as it is after lock. The drawn cells pass
+DRC (KLayout and Magic) and LVS; the conveyor is 13,396 um2 and the OTA 372 um2. Both planted faults are
+caught: the comparator inputs swapped in the core (code-error row) and a drain of the OTA quad strapped to
+the mirror track (LVS). The rows of the model and of the search logic's OpenROAD flow are not built yet.
+They stand in `signoff/pending` with the misses at the crossings and on mismatch samples, which come from
+`make crossings` (`sweeps/crossings.md`) and `make mismatch` (`sweeps/mismatch.md`) and are discussed in
+`doc/notes.rst`.
 
-`.ci/run` took 1152 s on 8 cores in a clean clone with an empty HOME, for the run that gave the table;
-the planted fault (comparator inputs swapped) took 582 s of it and was caught by the code-error row.
+`.ci/run` took 1234 s on 8 cores for the run that gave the table, and ended with SIGNOFF PASS for
+`dxccii` and `ota` and SIGNOFF OPEN for `lumquad`. The lumquad fault took 532 s of it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make calibrate` | installs the Python packages and runs the whole-circuit calibration at the typical corner, printing the locked code, f0 and Q |
-| `make test` | runs the measurement tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the measurement tests, draws the layouts, runs `signoff run` on every configuration in `signoff/` (`lumquad`, and `dxccii` and `ota` for the drawn cells), and prints `signoff/pending` |
+| `make layout` | draws the conveyor and the OTA with their klayout.db scripts into `build/gds/` |
+| `make crossings` | outside CI: the shortest bench of each block and the whole-circuit calibration at the four crossings, written to `sweeps/crossings.md` |
+| `make mismatch` | outside CI: the offset benches and the whole-circuit calibration on mismatch samples 1 to 8 at tt and both crossings, written to `sweeps/mismatch.md` |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the development machines, together with
-ngspice 45, Icarus Verilog 13 and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` gives
+ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` gives
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`.
 
@@ -74,7 +88,9 @@ list of open items in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block: `dxccii`, `ota`, `tail_dac`, `bias_mirror`, `strongarm`, and the core `lumquad_core` |
+| `spice/` | one subcircuit a block: `dxccii` (MOS devices only, drawn), `dxccii_comp` (its compensation and bias filters), `ota` (drawn), `tail_dac`, `bias_mirror`, `strongarm`, `clock_delay`, and the core `lumquad_core` |
+| `layout/` | klayout.db scripts of the drawn cells and their drawing helpers |
+| `sweeps/` | the crossing and mismatch sweeps run outside CI, and their committed records |
 | `rtl/` | `lumquad_cal.sv`, the start-up search |
 | `benches/` | ngspice decks and the command benches that `signoff/lumquad.toml` registers |
 | `measure/` | f0 and Q from an AC sweep, THD, lock cycles and settling, in Python |
