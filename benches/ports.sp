@@ -1,0 +1,134 @@
+lumquad conveyor port gains, lags and impedances, and the filter's passives
+.include ../spice/dxccii.spice
+.include ../spice/dxccii_comp.spice
+.include ../spice/bias_mirror.spice
+.param vdig=1.8
+
+* BIAS AND SUPPLIES
+vsupply vdd 0 {vdd}
+ireference vdd iref 5u
+rreference vdd iref 10meg
+vcommon vcm_source 0 0.9
+rcommon vcm_source vcm 100
+xbias vdd 0 iref vbn vbnc vbp vbpc vbn_unit bias_mirror
+
+* Loads, meters and bias paths return to an AC ground at vcm of their own, so that the port currents do
+* not move the conveyor's vcm through its 100 Ohm.
+vreturn return 0 0.9
+
+* VOLTAGE GAINS
+* y from 100 Ohm, xp open as under the OTA's output, xn into R1, Z outputs into meters. gain_n is read
+* across R1, so it still carries rx_n.
+vinput input 0 dc 0.9 ac 1
+rinput input y 100
+xgain vdd 0 vcm y xp xn xp xn zp1 zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p cc_n dxccii
+xgain_comp 0 vbnc vbnc_p vbnc_n xp xn cc_p cc_n dxccii_comp
+xload_n xn return 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+vmeter_zp1 zp1 return 0
+vmeter_zn1 zn1 return 0
+cnext_p xp 0 0.5p
+cnext_n xn 0 0.5p
+
+* PORT IMPEDANCES
+* Two more conveyors with y held at vcm. One test current at a time is switched on by alter. The X
+* ports are read with the Z outputs held at vcm, and the Z ports with the X ports loaded as above, because
+* an open Z output swings far enough to pull the output stage's gate through the copy device.
+vhold hold_source 0 0.9
+rhold hold_source y_hold 100
+xport_x vdd 0 vcm y_hold xp_test xn_test xp_test xn_test return return vbn vbnc vbp vbpc
++ vbnc_p_x vbnc_n_x cc_p_x cc_n_x dxccii
+xport_x_comp 0 vbnc vbnc_p_x vbnc_n_x xp_test xn_test cc_p_x cc_n_x dxccii_comp
+lbias_xp xp_test return 1T
+lbias_xn xn_test return 1T
+cnext_p_test xp_test 0 0.5p
+cnext_n_test xn_test 0 0.5p
+itest_xp 0 xp_test dc 0 ac 0
+itest_xn 0 xn_test dc 0 ac 0
+xport_z vdd 0 vcm y_hold xp_z xn_z xp_z xn_z zp1_test zn1_test vbn vbnc vbp vbpc
++ vbnc_p_z vbnc_n_z cc_p_z cc_n_z dxccii
+xport_z_comp 0 vbnc vbnc_p_z vbnc_n_z xp_z xn_z cc_p_z cc_n_z dxccii_comp
+rload_p_z xp_z return 10k
+xload_n_z xn_z return 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+cnext_p_z xp_z 0 0.5p
+cnext_n_z xn_z 0 0.5p
+lbias_zp1 zp1_test return 1T
+lbias_zn1 zn1_test return 1T
+itest_zp1 0 zp1_test dc 0 ac 0
+itest_zn1 0 zn1_test dc 0 ac 0
+
+* PASSIVES
+* As drawn in the core: four MIM units for each capacitor and R1 with its body on vss, read at vcm.
+vcapacitor capacitor_top 0 dc 0.9 ac 1
+xc1a capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1b capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1c capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc1d capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+vmeter_c1 c1_meter 0 0
+xc2a capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc2b capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc2c capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+xc2d capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
+vmeter_c2 c2_meter 0 0
+vresistor resistor_top 0 dc 0.9 ac 1
+xr1 resistor_top r1_meter 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+vmeter_r1 r1_meter 0 0.9
+
+* Lags are first-order time constants, tan(lag)/w. Impedances are read as a conductance and a capacitance
+* to vcm, and the X ports as a series resistance. zp1_pf and zn1_pf are the capacitance whose current the Z
+* outputs carry for each X port's voltage: the port's load and its Cc, whose current the output stage
+* also supplies.
+.control
+set num_threads=1
+
+ac lin 1 318k 318k
+let follower_p = v(xp) / v(y)
+let follower_n = -v(xn) / v(y)
+let gain_p = mag(follower_p)
+let gain_n = mag(follower_n)
+let delay_p_ns = tan(-ph(follower_p)) / (2 * pi * 318k) * 1e9
+let delay_n_ns = tan(-ph(follower_n)) / (2 * pi * 318k) * 1e9
+let input_y = (v(input) - v(y)) / 100 / v(y)
+let cy_pf = imag(input_y) / (2 * pi * 318k) * 1e12
+let c1_pf = mag(i(vmeter_c1)) / (2 * pi * 318k) * 1e12
+let c2_pf = mag(i(vmeter_c2)) / (2 * pi * 318k) * 1e12
+let r1_ohms = mag(1 / i(vmeter_r1))
+let zp1_pf = imag(i(vmeter_zp1) / v(xp)) / (2 * pi * 318k) * 1e12
+let zn1_pf = imag(i(vmeter_zn1) / v(xn)) / (2 * pi * 318k) * 1e12
+echo gain_p = $&gain_p
+echo gain_n = $&gain_n
+echo delay_p_ns = $&delay_p_ns
+echo delay_n_ns = $&delay_n_ns
+echo cy_pf = $&cy_pf
+echo c1_pf = $&c1_pf
+echo c2_pf = $&c2_pf
+echo r1_ohms = $&r1_ohms
+echo zp1_pf = $&zp1_pf
+echo zn1_pf = $&zn1_pf
+
+alter @itest_xp[acmag] = 1
+ac lin 1 318k 318k
+let rx_p = real(v(xp_test))
+echo rx_p_ohms = $&rx_p
+alter @itest_xp[acmag] = 0
+alter @itest_xn[acmag] = 1
+ac lin 1 318k 318k
+let rx_n = real(v(xn_test))
+echo rx_n_ohms = $&rx_n
+alter @itest_xn[acmag] = 0
+alter @itest_zp1[acmag] = 1
+ac lin 1 318k 318k
+let admittance = 1 / v(zp1_test)
+let gz_p_us = real(admittance) * 1e6
+let cz_p_pf = imag(admittance) / (2 * pi * 318k) * 1e12
+echo gz_p_us = $&gz_p_us
+echo cz_p_pf = $&cz_p_pf
+alter @itest_zp1[acmag] = 0
+alter @itest_zn1[acmag] = 1
+ac lin 1 318k 318k
+let admittance = 1 / v(zn1_test)
+let gz_n_us = real(admittance) * 1e6
+let cz_n_pf = imag(admittance) / (2 * pi * 318k) * 1e12
+echo gz_n_us = $&gz_n_us
+echo cz_n_pf = $&cz_n_pf
+.endc
+.end

@@ -1,0 +1,147 @@
+"""Model parameters at one corner and mismatch sample, from the short transistor benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure.table import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TONE = 318e3
+OMEGA = 2 * math.pi * TONE
+BENCHES = ("ports", "conveyor", "dac", "comparator", "decision")
+NEXT_STAGE = 0.5e-12  # on bp and bpn in the benches, and in the model's own deck
+WIRE = 20e-15  # cw_y and cw_zn1 of the core
+FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted")
+
+
+def deck(bench, header, netlist):
+    """The bench's deck with the run's models, corner and cells in place of its own includes.
+
+    The cells come from the netlist, so the deck's includes of spice/ are dropped, and vdig comes from the
+    header, so the deck's default is dropped too.
+    """
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    text = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        if re.match(r"\.include\s+\.\./spice/", line):
+            continue
+        include = re.match(r"\.include\s+(\S+)\s*$", line)
+        if include:
+            line = f'.include "{ROOT / "benches" / include.group(1)}"'
+        elif line.startswith(".param"):
+            line = re.sub(r"\s+vdig=\S+", "", line)
+            if line.strip() == ".param":
+                continue
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def run(folder, bench):
+    """Run one bench in folder and return the figures that it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{bench}.sp"
+    path.write_text(deck(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / f"{bench}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if done.returncode or bad:
+        raise MeasureError(f"the {bench} bench failed (exit {done.returncode}): {bad[:2]}")
+    figures = {}
+    for line in log.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise MeasureError(f"the {bench} bench printed {line.strip()!r}, which is not a number") from None
+    return figures
+
+
+def need(figures, bench, names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"the {bench} bench did not print {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def gm_law(dac):
+    """DAC currents and a fit of gm against tail current.
+
+    ln gm is fitted as a quadratic in ln(I/i_ref), with i_ref the tail current at code 30. A plain power law
+    leaves up to 5 % of error at the ends of the range on this OTA, the quadratic about 0.5 %.
+    """
+    bits = need(dac, "dac", [f"tail_{1 << bit}_ua" for bit in range(7)])
+    base = need(dac, "dac", ["tail_0_ua"])[0]
+    currents = [(current - base) * 1e-6 for current in bits]
+    codes = sorted(int(name[3:-3]) for name in dac if re.fullmatch(r"gm_\d+_us", name))
+    if len(codes) < 6:
+        raise MeasureError(f"the dac bench read gm at {len(codes)} codes, six or more are needed")
+
+    def tail(code):
+        return base * 1e-6 + sum(current for bit, current in enumerate(currents) if code >> bit & 1)
+
+    reference = tail(30)
+    tails = np.array([tail(code) for code in codes])
+    gm = np.array([dac[f"gm_{code}_us"] * 1e-6 for code in codes])
+    lags = np.array([dac[f"gm_lag_{code}_ns"] * 1e-9 for code in codes])
+    if np.any(tails <= 0) or np.any(gm <= 0):
+        raise MeasureError("the dac bench gave a tail current or gm that is not positive")
+    x = np.log(tails / reference)
+    curvature, exponent, offset = np.polyfit(x, np.log(gm), 2)
+    residual = float(np.max(np.abs(np.exp(np.polyval([curvature, exponent, offset], x)) / gm - 1)))
+    law = {"i_base": base * 1e-6, "i_ref": reference, "gm_ref": math.exp(offset),
+           "gm_exponent": exponent, "gm_curvature": curvature}
+    law.update({f"i_bit{bit}": current for bit, current in enumerate(currents)})
+    return law, tails, gm, lags, residual
+
+
+def measure(folder):
+    """Run the short benches in folder and return (model parameters, comparator offset, decision delay,
+    notes), all in SI units."""
+    folder = Path(folder)
+    figures = {bench: run(folder / bench, bench) for bench in BENCHES}
+    ports, conveyor, dac = figures["ports"], figures["conveyor"], figures["dac"]
+
+    c1, c2, r1 = need(ports, "ports", ["c1_pf", "c2_pf", "r1_ohms"])
+    gain_p, gain_n, delay_p, delay_n = need(ports, "ports", ["gain_p", "gain_n", "delay_p_ns", "delay_n_ns"])
+    rx_p, rx_n, cy = need(ports, "ports", ["rx_p_ohms", "rx_n_ohms", "cy_pf"])
+    zp1, zn1 = need(ports, "ports", ["zp1_pf", "zn1_pf"])
+    gz_p, cz_p, gz_n, cz_n = need(ports, "ports", ["gz_p_us", "cz_p_pf", "gz_n_us", "cz_n_pf"])
+    copy_p, copy_n = need(conveyor, "conveyor", ["gain_zp1", "gain_zn1"])
+    vos_p, vos_n, copy_error = need(conveyor, "conveyor", ["vos_p_mv", "vos_n_mv", "copy_error_zn1_ua"])
+    ota_input = need(dac, "dac", ["input_pf"])[0]
+    comparator = need(figures["comparator"], "comparator", ["vos_mv"])[0]
+    decision = need(figures["decision"], "decision", ["decision_delay_ns"])[0]
+    law, tails, gm, lags, residual = gm_law(dac)
+
+    # gain_n is read across R1, so the open-circuit gain is larger by rx_n over R1. The copies carry the
+    # current of the X port's load and of its Cc, so the part that is not the bench's load becomes the
+    # X port's internal capacitance.
+    parameters = {
+        "c1": c1 * 1e-12, "c2": c2 * 1e-12, "r1": r1,
+        "gain_p": gain_p, "delay_p": delay_p * 1e-9,
+        "gain_n": gain_n * (r1 + rx_n) / r1, "delay_n": delay_n * 1e-9,
+        "rx_p": rx_p, "rx_n": rx_n,
+        "copy_p": copy_p, "copy_n": copy_n,
+        "cx_p": zp1 * 1e-12 / copy_p - NEXT_STAGE, "cx_n": zn1 * 1e-12 / copy_n - NEXT_STAGE,
+        "gz_p": gz_p * 1e-6, "gz_n": gz_n * 1e-6,
+        "cz_p": (cz_p + cy + ota_input) * 1e-12 + WIRE, "cz_n": (cz_n + ota_input) * 1e-12 + WIRE,
+        "vos": (vos_p + vos_n) * 1e-3 + 2 * r1 * copy_error * 1e-6,
+        "vdig": float(os.environ.get("SIGNOFF_VDIG", "1.8")),
+        **law,
+    }
+
+    # The OTA's lag is taken at the tail current that puts f0 at 318 kHz.
+    needed = OMEGA ** 2 * parameters["c1"] * parameters["c2"] * r1 / (copy_p * copy_n)
+    parameters["delay_gm"] = float(np.interp(needed, gm, lags))
+    notes = {"gm_fit_error_pct": 100 * residual, "comparator_offset_mv": comparator,
+             "decision_delay_ns": decision, "vos_mv": parameters["vos"] * 1e3}
+    return parameters, comparator * 1e-3, decision * 1e-9, notes
