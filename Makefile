@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch test unit layout signoff pending clean
+.PHONY: setup calibrate crossings mismatch test unit layout signoff pending figures results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
@@ -45,6 +45,24 @@ signoff: layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Datasheet figures and results table from a finished sign-off run, for example
+#   make figures results RUN=build/signoff/lumquad LABEL="CI run at f6b2265"
+# Every figure is attempted, and the target fails if any of them could not be made.
+RUN ?= build/signoff/lumquad
+FIGURES := bandpass code_trace mismatch layout
+
+figures:
+	@test -n "$(LABEL)" || { echo "figures: set LABEL to the name of the run"; exit 1; }
+	@failed=""; \
+	for figure in $(FIGURES); do \
+		$(PYTHON) doc/figures/$$figure.py --run "$(RUN)" --label "$(LABEL)" || failed="$$failed $$figure"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "figures: not made:$$failed"; exit 1; fi
+
+results:
+	@test -n "$(LABEL)" || { echo "results: set LABEL to the name of the run"; exit 1; }
+	$(PYTHON) doc/figures/results.py --run "$(RUN)" --label "$(LABEL)"
 
 clean:
 	rm -rf build
