@@ -136,6 +136,8 @@ lines = [
     "",
 ]
 for cells in [["Row", "Figure", "Limit", "Worst", "Unit", "Corner", "Status", "Source"]] + table:
+    # A cell of punctuation alone (the unit %) is escaped, or reStructuredText reads it as a transition.
+    cells = ["\\" + cell if cell and not any(char.isalnum() for char in cell) else cell for cell in cells]
     lines.append(f"   * - {cells[0]}")
     lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
 lines += [

@@ -1,0 +1,252 @@
+lumquad datasheet
+=================
+
+lumquad is a band-pass biquad for the low-IF channel of a narrowband sub-GHz receiver on SKY130. It centres
+at 318 kHz with Q near 1 and runs from the receiver's 1.8 V supply. The filter is the single-active-element
+universal biquad of "A Novel Mix-Mode Universal Filter Employing a Single Active Element and Minimum Number
+of Passive Components" (Faseehuddin et al., section 3.1). It uses one dual-X current conveyor with a
+differential-input OTA (DXCCDITA), two grounded MIM capacitors and one poly resistor. At start-up a
+two-pass successive-approximation search sets the OTA's tail current, and so f0, against a 318 kHz tone.
+The comparator's offset and the BP-XN offset cancel between the two passes.
+
+Design
+------
+
+With R1 = 10 kOhm (res_high_po), C1 = C2 = 50 pF (cap_mim_m3_1) and gm = 100 uS at the typical code, the
+filter gives
+
+- f0 = sqrt(gm / (C1 C2 R1)) = 318 kHz,
+- Q = sqrt(C2 / (gm C1 R1)) = 1.
+
+Once gm is trimmed for f0, Q becomes 1 / (2 pi f0 R1 C1), so the spread of R1 and C1 sets Q. The output
+follows V(bp) (s^2 C1 C2 R1 / gm + s C1 R1 + 1) = V1 s^2 C1 C2 R1 / gm - V2 + V3 s C1 R1. For the
+band-pass response v3 takes the signal, v1 is tied to vss and v2 to vcm, so no switch sits in the signal
+path. Only this excitation is verified in this release. bpn carries the inverted band-pass response.
+
+.. code-block:: text
+
+     v3 (signal, tone) --C1--+-- zn1 --------------(-)
+                             |                     [ OTA gm(code) ]----+-- xp ---------------> bp
+     v1 (vss) ---------C2----+-- y   --------------(+)                 |
+                             |                                         |
+                             +--[ DXCCII  V(xp) = V(y)                 ]
+                                [         V(xn) = 2 vcm - V(y)         ]-- xn --+----------> bpn
+                                [         I(zp1) = I(xp), I(zn1) = I(xn)]       R1
+                                                                                v2 (vcm)
+     iref 5 uA --> bias mirror --> conveyor, OTA, 7-bit tail DAC
+
+     clk --> lumquad_cal --> cmp_clk --> clock delay --> StrongARM (bp against bpn) --> cmp_q
+                       \--> code[6:0] --> tail DAC
+                        \-> locked
+
+The OTA tail is a fixed base current plus a 7-bit binary-weighted current DAC. The StrongARM comparator
+evaluates bp against bpn on the rising edge of its delayed clock. bp and bpn lag y by one follower delay,
+so the clock delay cell makes the comparator fire that much after the tone's crossing and the search lands
+on bp's peak. The cell is made of xn load devices, so that its delay follows the followers over the
+corners. Kit switches clamp y and zn1 to vcm while rst_n is low, because the loop has a second DC
+state with y near 0 V. A latch-release device lifts y out of that state if it is ever reached.
+
+Pins
+----
+
+The analog core is the subcircuit ``lumquad_core`` in ``spice/lumquad_core.spice``. The search logic
+``lumquad_cal`` drives its code and comparator clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 44 34
+
+   * - Pin
+     - Dir
+     - Function
+     - Level
+   * - vdd
+     - supply
+     - analog supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+     - 0 V
+   * - vdig
+     - supply
+     - supply of the kit logic cells in the core (code buffers, reset inverters, decision buffer, clock
+       delay input and output)
+     - equal to vdd
+   * - vcm
+     - in
+     - common-mode reference of the conveyor and the reset clamps
+     - 0.9 V
+   * - iref
+     - in
+     - bias reference current, sourced into the pin from vdd
+     - 5 uA
+   * - v1
+     - in
+     - C2 input
+     - vss for band-pass
+   * - v2
+     - in
+     - R1 input
+     - vcm for band-pass
+   * - v3
+     - in
+     - C1 input, takes the signal and the calibration tone
+     - vcm with the signal on it
+   * - bp
+     - out
+     - band-pass output (conveyor xp)
+     - vcm with the signal on it
+   * - bpn
+     - out
+     - inverted band-pass output (conveyor xn)
+     - vcm with the signal on it
+   * - rst_n
+     - in
+     - reset, active low; holds y and zn1 at vcm while low
+     - vdig logic
+   * - code0 to code6
+     - in
+     - OTA tail DAC code, code0 is the LSB
+     - vdig logic
+   * - cmp_clk
+     - in
+     - comparator clock
+     - vdig logic
+   * - cmp_q
+     - out
+     - comparator decision, high when bp is above bpn
+     - vdig logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Note
+   * - supply vdd, vdig
+     - 1.62 to 1.98 V
+     - vdig tracks vdd
+   * - temperature
+     - -40 to 85 C
+     -
+   * - reference current iref
+     - 5 uA
+     - from vdd
+   * - common mode vcm
+     - 0.9 V
+     - driven through 100 Ohm in the testbenches
+   * - calibration tone on v3
+     - 318 kHz, 40 mVpp around vcm
+     - driven through 100 Ohm in the testbenches
+   * - reference clock clk
+     - 318 kHz, 50 % duty
+     - rising edges on the tone's rising zero crossings, 1 ns edges
+   * - load on bp and bpn
+     - 0.5 pF each
+     - as in the testbenches
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
+1.98 V, 85 C, low R and C).
+
+Calibration
+-----------
+
+The tone must be on v3 and the clock running before reset is released. The search then runs as follows.
+
+- rst_n is asserted asynchronously and released synchronously to clk. While it is low, code holds the reset
+  code (30, which gives 318 kHz at typical) and cmp_clk is low.
+- After release the logic waits four settling cycles.
+- The first pass is a 7-bit successive approximation that decides on rising clock edges (cmp_clk follows
+  clk). Each bit takes three clock cycles, so a pass takes 21.
+- The second pass repeats the search on falling edges (cmp_clk follows the inverted clk) with the sense of
+  the decision inverted. Between the passes the sign of the phase error flips, while the comparator and
+  BP-XN offsets do not.
+- The two results c1 and c2 are combined in 1/gm, code = m - 1.75 h^2 / (2 (B + m)) + 1/2 with
+  m = (c1 + c2) / 2, h = (c2 - c1) / 2 and B = 12, the DAC base current in LSB. This corrects for gm
+  growing more slowly than the tail current.
+- The code is held, cmp_clk is held low and locked is set at the 48th rising clock edge after release
+  (about 151 us at 318 kHz).
+
+A pass that ends at an end code is combined as it stands, so a part with a large offset still locks in 48
+cycles with a bounded error. Only passes that end at opposite end codes (no tone) restore the reset code and
+search again. The trace at tt is shown in the code trace figure below.
+
+The search logic is ``lumquad_cal`` in ``rtl/lumquad_cal.sv``, with the parameters RESET_CODE = 30 and
+BASE_CURRENT = 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Port
+     - Dir
+     - Function
+   * - clk
+     - in
+     - reference clock, 50 % duty, edges on the tone's zero crossings
+   * - rst_n
+     - in
+     - reset, asynchronous assert and synchronous release
+   * - cmp_q
+     - in
+     - comparator decision
+   * - code[6:0]
+     - out
+     - DAC code, to code0 to code6 of the core
+   * - cmp_clk
+     - out
+     - comparator clock: clk in the first pass, inverted clk in the second, low otherwise
+   * - locked
+     - out
+     - high once the code is found and held
+
+Results
+-------
+
+.. include:: results.rst
+
+Known limitations
+-----------------
+
+The open items of ``signoff/pending`` that bear on the figures above are these.
+
+- The xn loop offset of the drawn conveyor misses its budget (1.92 mV against 1.5 mV sigma). The BP-XN
+  offset that it feeds meets its own row.
+- At the crossing of ff, 1.62 V, 85 C with high R and C the code error is 2 (f0 321.8 kHz), because the
+  clock delay cell is short of the firing delay there. Mismatch sample 8 at that crossing shows the same.
+- At ss, 1.62 V, -40 C with low R and C, Q is 1.437 against at most 1.4, because Q after the search
+  follows R1 C1 alone.
+- The model, its mismatch bench and the OpenROAD flow of the search logic are not built yet, so their rows
+  are not measured.
+
+Figures
+-------
+
+.. figure:: figures/bandpass.png
+
+   Band-pass magnitude and phase at the calibrated code of each corner, from the AC sweeps of the
+   calibration bench in the CI run at f6b2265.
+
+.. figure:: figures/code_trace.png
+
+   DAC code against clock cycles after reset release during the whole-circuit calibration at tt, from the
+   transient of the calibration bench in the CI run at f6b2265.
+
+.. figure:: figures/layout.png
+
+   The drawn conveyor (13,396 um2) and OTA (372 um2), main layers, from the GDS that the CI run at
+   f6b2265 signed off (no DRC violation, LVS match of 126 devices and 18 ports, and of 6 devices and 6
+   ports).
+
+The mismatch figure (calibrated f0 of the model across 30 samples at each corner, against the 302.1 to
+333.9 kHz limits) is made by ``doc/figures/mismatch.py`` from the model_mc bench. The CI run at f6b2265
+has no model_mc bench, so the figure is not made yet.
+
+The figures and the results table are rebuilt from a finished sign-off run by::
+
+    make figures results RUN=build/signoff/lumquad LABEL="CI run at f6b2265"
