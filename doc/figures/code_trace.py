@@ -18,7 +18,7 @@ from measure.table import MeasureError, read_wrdata  # noqa: E402
 # SCHEDULE OF rtl/lumquad_cal.sv
 # Cycles count rising clock edges after reset release. The code is read a quarter period after each
 # edge, so a cycle shows what that edge wrote.
-SETTLE = 3
+FIRST_TRIAL = 4  # the fourth edge after release loads the first trial code
 BIT_CYCLES = 3
 BITS = 7
 PASS = BIT_CYCLES * BITS
@@ -56,7 +56,7 @@ rising = rising[rising + quarter < time[-1]]
 cycles = np.arange(1, len(rising) + 1)
 codes = code_at(time, bits, threshold, rising + quarter)
 
-first_start = SETTLE + 1
+first_start = FIRST_TRIAL
 second_start = first_start + PASS
 combine = second_start + PASS + 1
 if len(codes) < combine + 1 or codes[first_start - 1] != 64 or codes[second_start - 1] != 64:
