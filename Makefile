@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch test unit layout signoff pending clean
+.PHONY: setup calibrate crossings mismatch test unit model layout signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
@@ -22,8 +22,14 @@ mismatch: setup layout
 
 test: unit signoff pending
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
+
+model: build/model/lumquad.osdi
+
+build/model/lumquad.osdi: model/lumquad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Drawn cells: every script but the shared helpers writes build/gds/NAME.gds. They take under a
 # second, so they always run, which also rebuilds a layout that a fault's patch has changed.
