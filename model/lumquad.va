@@ -1,4 +1,3 @@
-// DXCCDITA band-pass biquad with finite port gains, lags, parasitics and a code-controlled gm.
 `include "constants.vams"
 `include "disciplines.vams"
 
