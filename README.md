@@ -73,6 +73,8 @@ They stand in `signoff/pending` with the misses at the crossings and on mismatch
 |---|---|
 | `make calibrate` | installs the Python packages and runs the whole-circuit calibration at the typical corner, printing the locked code, f0 and Q |
 | `make test` | runs the measurement tests, draws the layouts, runs `signoff run` on every configuration in `signoff/` (`lumquad`, and `dxccii` and `ota` for the drawn cells), and prints `signoff/pending` |
+| `make model` | compiles the Verilog-A band-pass model `model/lumquad.va` with OpenVAF into `build/model/lumquad.osdi`; `make unit` depends on it, and `tests/test_model.py` checks its AC response against Eq. 3 and against the node equations of its port model |
+| `bash benches/logic.sh` | the search logic's unit testbench in Icarus, then the RTL through d_cosim against the model filter (`benches/logic_model.py`) on offset, range, no-tone and reset cases; prints `failures` and `unknown_outputs` |
 | `make layout` | draws the conveyor and the OTA with their klayout.db scripts into `build/gds/` |
 | `make crossings` | outside CI: the shortest bench of each block and the whole-circuit calibration at the four crossings, written to `sweeps/crossings.md` |
 | `make mismatch` | outside CI: the offset benches and the whole-circuit calibration on mismatch samples 1 to 8 at tt and both crossings, written to `sweeps/mismatch.md` |
