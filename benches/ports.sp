@@ -16,34 +16,29 @@ xbias vdd 0 iref vbn vbnc vbp vbpc vbn_unit bias_mirror
 * not move the conveyor's vcm through its 100 Ohm.
 vreturn return 0 0.9
 
-* VOLTAGE GAINS
+* VOLTAGE GAINS AND X PORTS
 * y from 100 Ohm, xp open as under the OTA's output, xn into R1, Z outputs into meters. gain_n is read
-* across R1, so it still carries rx_n.
+* across R1, so it still carries rx_n. The X ports' test currents are switched on by alter once the input
+* is off.
 vinput input 0 dc 0.9 ac 1
 rinput input y 100
 xgain vdd 0 vcm y xp xn xp xn zp1 zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p cc_n dxccii
 xgain_comp 0 vbnc vbnc_p vbnc_n xp xn cc_p cc_n dxccii_comp
-xload_n xn return 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+xload_n xn load_n 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+vmeter_load_n load_n return 0
 vmeter_zp1 zp1 return 0
 vmeter_zn1 zn1 return 0
 cnext_p xp 0 0.5p
 cnext_n xn 0 0.5p
+itest_xp 0 xp dc 0 ac 0
+itest_xn 0 xn dc 0 ac 0
 
-* PORT IMPEDANCES
-* Two more conveyors with y held at vcm. One test current at a time is switched on by alter. The X
-* ports are read with the Z outputs held at vcm, and the Z ports with the X ports loaded as above, because
-* an open Z output swings far enough to pull the output stage's gate through the copy device.
+* Z PORTS
+* A second conveyor with y held at vcm and the X ports loaded as above. Its Z ports are biased through
+* 1 TH and read with test currents alongside the X ports of the first. The Z outputs of the first stay
+* held, because an open Z output swings far enough to pull the output stage's gate through the copy device.
 vhold hold_source 0 0.9
 rhold hold_source y_hold 100
-xport_x vdd 0 vcm y_hold xp_test xn_test xp_test xn_test return return vbn vbnc vbp vbpc
-+ vbnc_p_x vbnc_n_x cc_p_x cc_n_x dxccii
-xport_x_comp 0 vbnc vbnc_p_x vbnc_n_x xp_test xn_test cc_p_x cc_n_x dxccii_comp
-lbias_xp xp_test return 1T
-lbias_xn xn_test return 1T
-cnext_p_test xp_test 0 0.5p
-cnext_n_test xn_test 0 0.5p
-itest_xp 0 xp_test dc 0 ac 0
-itest_xn 0 xn_test dc 0 ac 0
 xport_z vdd 0 vcm y_hold xp_z xn_z xp_z xn_z zp1_test zn1_test vbn vbnc vbp vbpc
 + vbnc_p_z vbnc_n_z cc_p_z cc_n_z dxccii
 xport_z_comp 0 vbnc vbnc_p_z vbnc_n_z xp_z xn_z cc_p_z cc_n_z dxccii_comp
@@ -105,29 +100,28 @@ echo r1_ohms = $&r1_ohms
 echo zp1_pf = $&zp1_pf
 echo zn1_pf = $&zn1_pf
 
+alter @vinput[acmag] = 0
 alter @itest_xp[acmag] = 1
-ac lin 1 318k 318k
-let rx_p = real(v(xp_test))
-echo rx_p_ohms = $&rx_p
-alter @itest_xp[acmag] = 0
-alter @itest_xn[acmag] = 1
-ac lin 1 318k 318k
-let rx_n = real(v(xn_test))
-echo rx_n_ohms = $&rx_n
-alter @itest_xn[acmag] = 0
 alter @itest_zp1[acmag] = 1
 ac lin 1 318k 318k
+let rx_p = real(v(xp))
 let admittance = 1 / v(zp1_test)
 let gz_p_us = real(admittance) * 1e6
 let cz_p_pf = imag(admittance) / (2 * pi * 318k) * 1e12
+echo rx_p_ohms = $&rx_p
 echo gz_p_us = $&gz_p_us
 echo cz_p_pf = $&cz_p_pf
+
+alter @itest_xp[acmag] = 0
 alter @itest_zp1[acmag] = 0
+alter @itest_xn[acmag] = 1
 alter @itest_zn1[acmag] = 1
 ac lin 1 318k 318k
+let rx_n = real(v(xn) / (1 - i(vmeter_load_n)))
 let admittance = 1 / v(zn1_test)
 let gz_n_us = real(admittance) * 1e6
 let cz_n_pf = imag(admittance) / (2 * pi * 318k) * 1e12
+echo rx_n_ohms = $&rx_n
 echo gz_n_us = $&gz_n_us
 echo cz_n_pf = $&cz_n_pf
 .endc

@@ -33,6 +33,8 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
     parameter real delay_copy_p = 0.0 from [0:inf);
     parameter real copy_n = 1.0;
     parameter real delay_copy_n = 0.0 from [0:inf);
+    parameter real cx_p = 0.0 from [0:inf);
+    parameter real cx_n = 0.0 from [0:inf);
     parameter real gz_p = 0.0 from [0:inf);
     parameter real cz_p = 0.0 from [0:inf);
     parameter real gz_n = 0.0 from [0:inf);
@@ -51,10 +53,11 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
     parameter real i_ref = 9.5e-6 from (0:inf);
     parameter real gm_ref = 100e-6 from [0:inf);
     parameter real gm_exponent = 0.7 from [0:inf);
+    parameter real gm_curvature = 0.0;
     parameter real delay_gm = 0.0 from [0:inf);
     parameter real vdig = 1.8 from (0:inf);
 
-    real i_tail, gm;
+    real i_tail, x_tail, gm;
 
     analog function real level;
         input value;
@@ -69,7 +72,8 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
             + i_bit2 * level(V(bit2) / vdig) + i_bit3 * level(V(bit3) / vdig)
             + i_bit4 * level(V(bit4) / vdig) + i_bit5 * level(V(bit5) / vdig)
             + i_bit6 * level(V(bit6) / vdig);
-        gm = gm_ref * pow(max(i_tail, 1e-15) / i_ref, gm_exponent);
+        x_tail = ln(max(i_tail, 1e-15) / i_ref);
+        gm = gm_ref * exp(gm_exponent * x_tail + gm_curvature * x_tail * x_tail);
 
         // PASSIVES
         I(y, v1) <+ c2 * ddt(V(y, v1));
@@ -84,8 +88,10 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
 
         // Z COPIES
         // The current into each Z port equals the current into its X port, which gives Eq. 3's signs.
-        I(mirror_p) <+ V(mirror_p) - copy_p * I(port_p) + delay_copy_p * ddt(V(mirror_p));
-        I(mirror_n) <+ V(mirror_n) - copy_n * I(port_n) + delay_copy_n * ddt(V(mirror_n));
+        // cx_p and cx_n stand for the output stages' own load (Cc above all): the stage supplies and the
+        // copy carries its current, but no outside node sees it.
+        I(mirror_p) <+ V(mirror_p) - copy_p * (I(port_p) - cx_p * ddt(V(bp, vcm))) + delay_copy_p * ddt(V(mirror_p));
+        I(mirror_n) <+ V(mirror_n) - copy_n * (I(port_n) - cx_n * ddt(V(bpn, vcm))) + delay_copy_n * ddt(V(mirror_n));
         I(y) <+ V(mirror_p);
         I(zn1) <+ V(mirror_n);
         I(y, vcm) <+ gz_p * V(y, vcm) + cz_p * ddt(V(y, vcm));

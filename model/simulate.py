@@ -24,10 +24,10 @@ TYPICAL = {
     "c1": 50e-12, "c2": 50e-12, "r1": 10e3,
     "gain_p": 1.0, "delay_p": 0.0, "gain_n": 1.0, "delay_n": 0.0,
     "rx_p": 0.0, "rx_n": 0.0,
-    "copy_p": 1.0, "delay_copy_p": 0.0, "copy_n": 1.0, "delay_copy_n": 0.0,
+    "copy_p": 1.0, "delay_copy_p": 0.0, "copy_n": 1.0, "delay_copy_n": 0.0, "cx_p": 0.0, "cx_n": 0.0,
     "gz_p": 0.0, "cz_p": 0.0, "gz_n": 0.0, "cz_n": 0.0,
     "i_base": 2.7e-6, **{f"i_bit{bit}": 2 ** bit * 0.227e-6 for bit in range(7)},
-    "i_ref": 9.5e-6, "gm_ref": 100e-6, "gm_exponent": 0.7, "delay_gm": 0.0,
+    "i_ref": 9.5e-6, "gm_ref": 100e-6, "gm_exponent": 0.7, "gm_curvature": 0.0, "delay_gm": 0.0,
     "vos": 0.0, "vdig": 1.8,
 }
 

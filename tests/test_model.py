@@ -14,6 +14,7 @@ NON_IDEAL = {
     "rx_p": 200.0, "rx_n": 300.0,
     "copy_p": 0.96, "delay_copy_p": 15e-9, "copy_n": 1.03, "delay_copy_n": 25e-9,
     "gz_p": 2e-7, "cz_p": 1e-12, "gz_n": 3e-7, "cz_n": 2e-12,
+    "cx_p": 3e-12, "cx_n": 3.5e-12, "gm_curvature": -0.05,
     "delay_gm": 40e-9, "c2": 45e-12, "r1": 11e3,
 }
 LOAD = 0.5e-12
@@ -24,7 +25,8 @@ def tail_current(parameters, code):
 
 
 def gm_of(parameters, code):
-    return parameters["gm_ref"] * (tail_current(parameters, code) / parameters["i_ref"]) ** parameters["gm_exponent"]
+    x = np.log(tail_current(parameters, code) / parameters["i_ref"])
+    return parameters["gm_ref"] * np.exp(parameters["gm_exponent"] * x + parameters["gm_curvature"] * x ** 2)
 
 
 def equation_3(frequency, parameters, code):
@@ -50,8 +52,8 @@ def port_model(frequency, parameters, code, load):
             [follow_n, 0, 0, 1, 0, -p["rx_n"]],
             [-ota, ota, s * load, 0, 1, 0],
             [0, 0, 0, s * load + 1 / p["r1"], 0, 1],
-            [p["gz_p"] + s * (p["cz_p"] + p["c2"]), 0, 0, 0, mirror_p, 0],
-            [0, p["gz_n"] + s * (p["cz_n"] + p["c1"]), 0, 0, 0, mirror_n],
+            [p["gz_p"] + s * (p["cz_p"] + p["c2"]), 0, -mirror_p * s * p["cx_p"], 0, mirror_p, 0],
+            [0, p["gz_n"] + s * (p["cz_n"] + p["c1"]), 0, -mirror_n * s * p["cx_n"], 0, mirror_n],
         ], dtype=complex)
         drive = np.array([0, 0, 0, 0, 0, s * p["c1"]], dtype=complex)
         result.append(np.linalg.solve(matrix, drive)[2])
@@ -152,7 +154,8 @@ def test_non_ideal_ports_match_node_equations(folder):
 
 
 @pytest.mark.parametrize("name, value", [("delay_p", 60e-9), ("delay_copy_n", 60e-9), ("rx_n", 1e3), ("cz_p", 5e-12),
-                                         ("delay_gm", 60e-9), ("gain_n", 0.9)])
+                                         ("delay_gm", 60e-9), ("gain_n", 0.9),
+                                         ("cx_p", 3e-12), ("cx_n", 3e-12), ("gm_curvature", -0.1)])
 def test_each_term_is_wired(folder, name, value):
     changes = {name: value}
     found = ac_responses(folder, f"term_{name}", [("term", changes, 60, LOAD, 1.8)])
