@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch test unit layout signoff pending clean
+.PHONY: setup calibrate crossings mismatch test unit layout signoff pending flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
@@ -41,6 +41,10 @@ signoff: layout
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Search logic through the OpenROAD flow at both timing corners (about 4 minutes on two cores)
+flow:
+	bash benches/flow.sh
 
 pending:
 	@echo "== signoff/pending"

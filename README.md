@@ -73,6 +73,7 @@ They stand in `signoff/pending` with the misses at the crossings and on mismatch
 |---|---|
 | `make calibrate` | installs the Python packages and runs the whole-circuit calibration at the typical corner, printing the locked code, f0 and Q |
 | `make test` | runs the measurement tests, draws the layouts, runs `signoff run` on every configuration in `signoff/` (`lumquad`, and `dxccii` and `ota` for the drawn cells), and prints `signoff/pending` |
+| `make flow` | takes the search logic through the OpenROAD flow into `build/flow/` and prints the worst slack at the slow and fast corners and the routing and DRC violations |
 | `make layout` | draws the conveyor and the OTA with their klayout.db scripts into `build/gds/` |
 | `make crossings` | outside CI: the shortest bench of each block and the whole-circuit calibration at the four crossings, written to `sweeps/crossings.md` |
 | `make mismatch` | outside CI: the offset benches and the whole-circuit calibration on mismatch samples 1 to 8 at tt and both crossings, written to `sweeps/mismatch.md` |
@@ -92,6 +93,7 @@ list of open items in `signoff/pending`.
 | `layout/` | klayout.db scripts of the drawn cells and their drawing helpers |
 | `sweeps/` | the crossing and mismatch sweeps run outside CI, and their committed records |
 | `rtl/` | `lumquad_cal.sv`, the start-up search |
+| `flow/` | configuration, constraints and hooks of the search logic's OpenROAD flow, and its one-corner timing script |
 | `benches/` | ngspice decks and the command benches that `signoff/lumquad.toml` registers |
 | `measure/` | f0 and Q from an AC sweep, THD, lock cycles and settling, in Python |
 | `tests/` | tests of the measurements, and the planted faults |
