@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch test unit model layout signoff pending figures results clean
+.PHONY: setup calibrate crossings mismatch test unit model layout signoff pending flow figures results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
@@ -47,6 +47,10 @@ signoff: layout model
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Search logic through the OpenROAD flow at both timing corners (about 4 minutes on two cores)
+flow:
+	bash benches/flow.sh
 
 pending:
 	@echo "== signoff/pending"
