@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch test unit model layout signoff pending flow figures results clean
+.PHONY: setup calibrate crossings mismatch model_mc test unit model layout signoff pending flow figures results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
@@ -19,6 +19,11 @@ crossings: setup layout
 
 mismatch: setup layout
 	$(PYTHON) sweeps/mismatch.py 8 2
+
+# Outside CI: the model's calibration on mismatch samples 1 to 30 at the hot and cold crossings (about 25
+# CPU minutes, three samples at once at each crossing), written to sweeps/model_mc.md
+model_mc: setup layout model
+	$(PYTHON) sweeps/model_mc.py 30 3
 
 test: unit signoff pending
 

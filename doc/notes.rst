@@ -275,3 +275,39 @@ that extraction adds or renumbers. The BP-XN offset that this term feeds stays w
 the drawn conveyor (2.61 mV at ss_cold and 2.33 mV at ff_hot). The row stays in ``signoff/pending``
 with these figures. Larger xn pairs would cut it, at the cost of xn margin, which is 45.8 degrees at
 ss_cold today.
+
+Port impedances of the conveyor
+-------------------------------
+
+The first cut of ``benches/ports.sp`` read 46.6 kOhm of output resistance at xp, which cannot be, since
+the same follower gave a gain of 0.992 into 10 kOhm. The loads and Z meters returned to the conveyor's
+own vcm, which sits behind 100 Ohm, so the copied test current moved vcm and the xn loop with it. The
+loads now return to an AC ground of their own. The next cut still read 51.5 kOhm because the Z outputs of
+the test conveyor were open at AC. An open Z output swings so far that the copy device pulls the output
+stage's gate through its overlap capacitance. The X ports are now read on the conveyor whose Z outputs
+are held, and the Z ports on a second conveyor whose X ports are loaded as in the filter. rx is then 100
+to 160 Ohm.
+
+Z copies lead their X port
+--------------------------
+
+The conveyor bench reads the Z copy gains at 318 kHz with a lead of 66 to 93 mrad. The output stage
+supplies the current of its own Cc (2.8 and 2.9 pF) and of the X port's load as well as the port's
+current, and the copy carries all of it. A first-order lag cannot stand for that, so the model takes an
+internal X port capacitance (``cx_p``, ``cx_n``, 3.1 and 3.5 pF at tt) whose current is copied but loads
+no outside node. ``benches/ports.sp`` reads it from the Z current against the X voltage.
+
+gm against code
+---------------
+
+A power law fitted to the OTA's gm at 13 codes left 3.7 % of error at code 0 and 4.8 % at code 127,
+about 2 % of f0. The model now fits ln gm as a quadratic in the log of the tail current (``gm_curvature``),
+which leaves at most 0.66 % at the three corners.
+
+Deck parse time
+---------------
+
+The first ``benches/dac.sp`` stepped the code by alterparam and reset, and took 37 s, because each reset
+parses the whole deck again (about 1.5 s with the kit's models). The code bits are now sources set by
+alter, and the bench takes 4 s. The ports bench went from 18 to 6 s by reading the X ports on the gain
+conveyor instead of a third one. A model_mc sample takes about 21 s on one core.
