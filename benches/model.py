@@ -7,21 +7,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.parameters import measure  # noqa: E402
-from model.simulate import calibrate, response  # noqa: E402
+from model.parameters import calibrated  # noqa: E402
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 
-# PARAMETERS AT THIS CORNER
-parameters, comparator_offset, decision_delay, notes = measure(RUN / "parameters")
+# SEARCH ON THE MODEL
+notes, search, model_f0, model_q = calibrated(RUN)
 for name, value in notes.items():
     print(f"{name} = {value:.6g}")
-
-# SEARCH ON THE MODEL
-search = calibrate(RUN / "model", parameters, comparator_offset, decision_delay)
 if not search.locked:
     sys.exit(f"the model's search did not lock (code {search.code} on the pins at the end)")
-model_f0, model_q = response(RUN / "model", parameters, search.code)
 print(f"model_code = {search.code}")
 print(f"model_lock_cycles = {search.lock_cycles}")
 print(f"model_f0_khz = {model_f0 / 1e3:.4f}")

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.table import MeasureError
+from model.simulate import calibrate, response
 
 ROOT = Path(__file__).resolve().parent.parent
 TONE = 318e3
@@ -145,3 +146,13 @@ def measure(folder):
     notes = {"gm_fit_error_pct": 100 * residual, "comparator_offset_mv": comparator,
              "decision_delay_ns": decision, "vos_mv": parameters["vos"] * 1e3}
     return parameters, comparator * 1e-3, decision * 1e-9, notes
+
+
+def calibrated(folder):
+    """Measure the parameters in folder, run the model's search with them and read its f0 and Q at the
+    locked code. Returns (notes, search, f0, q)."""
+    folder = Path(folder)
+    parameters, comparator_offset, decision_delay, notes = measure(folder / "parameters")
+    search = calibrate(folder / "model", parameters, comparator_offset, decision_delay)
+    f0, q = response(folder / "model", parameters, search.code)
+    return notes, search, f0, q

@@ -23,6 +23,17 @@ def figures(folder):
     return found
 
 
+def commit_of(folder):
+    """The commit that the runs in folder were made from. A new run stamps it, so that --report names it."""
+    stamp = folder / "commit.txt"
+    if "--report" not in sys.argv:
+        stamp.parent.mkdir(parents=True, exist_ok=True)
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        stamp.write_text(head.stdout.strip() + (" with uncommitted changes" if subprocess.run(
+            ["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode else ""))
+    return stamp.read_text().strip()
+
+
 def simulate(corner, bench, samples, jobs):
     out = ROOT / "build" / "mismatch" / f"{corner}_{bench}"
     if "--report" in sys.argv:
@@ -37,14 +48,7 @@ def main():
     numbers = [int(argument) for argument in sys.argv[1:] if argument.isdigit()]
     samples = numbers[0] if numbers else 8
     jobs = numbers[1] if len(numbers) > 1 else 2
-    # The runs keep the commit they were made from, so that --report names it.
-    stamp = ROOT / "build" / "mismatch" / "commit.txt"
-    if "--report" not in sys.argv:
-        stamp.parent.mkdir(parents=True, exist_ok=True)
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        stamp.write_text(head.stdout.strip() + (" with uncommitted changes" if subprocess.run(
-            ["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode else ""))
-    commit = stamp.read_text().strip()
+    commit = commit_of(ROOT / "build" / "mismatch")
     lines = ["# Calibration on mismatch samples", "",
              f"Written by sweeps/mismatch.py (`make mismatch`) from commit {commit}: samples 1 to {samples} at each",
              "corner, with the offsets of the same samples. The comparator sees bp - bpn less its own offset, so a",

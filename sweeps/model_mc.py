@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sweeps"))
 
-from mismatch import figures  # noqa: E402
+from mismatch import commit_of, figures  # noqa: E402
 
 CONFIG = "sweeps/crossings.toml"
 CORNERS = ["hot_crossing", "cold_crossing"]
@@ -29,13 +29,7 @@ def main():
     numbers = [int(argument) for argument in sys.argv[1:] if argument.isdigit()]
     samples = numbers[0] if numbers else 30
     jobs = numbers[1] if len(numbers) > 1 else 3
-    stamp = ROOT / "build" / "model_mc" / "commit.txt"
-    if "--report" not in sys.argv:
-        stamp.parent.mkdir(parents=True, exist_ok=True)
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        stamp.write_text(head.stdout.strip() + (" with uncommitted changes" if subprocess.run(
-            ["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode else ""))
-    commit = stamp.read_text().strip()
+    commit = commit_of(ROOT / "build" / "model_mc")
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         runs = dict(zip(CORNERS, pool.map(lambda corner: simulate(corner, samples, jobs), CORNERS)))
 
