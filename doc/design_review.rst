@@ -33,12 +33,12 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
      - The plain mean of two codes lands high because gm grows as I^0.75 while the DAC is linear.
      - blocks f0 across mismatch
      - The logic combines the passes in 1/gm with the half-LSB centring.
-     - logic testbench cases with offsets; ``model_mc`` not yet covered
+     - logic testbench cases with offsets, against the model; ``model_mc`` at the three corners
    * - 4
      - ff at 85 C with high R and C needs 1.48 of typical gm; the old range clipped.
      - blocks f0 at a crossing
      - DAC range gm 0.40 to 2.4 of typical (measured 0.39 to 2.40 at tt).
-     - ``calibration`` at the three corners; crossing runs not yet covered
+     - ``calibration`` at the three corners; ``sweeps/crossings.md``
    * - 5
      - Unmatched output and copy VDS and plain Miller compensation let vdd reach the outputs.
      - blocks PSRR
@@ -50,7 +50,8 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
      - Large strong-inversion copies in the first cut. Its conveyor Monte Carlo (60 samples a corner, run
        while designing the block, outside CI) gave 0.22 to 0.37 uA sigma, above the 0.1 uA budget, and
        the noise resize shortened the output devices (see the notes).
-     - not yet covered (``model_mc``)
+     - ``copy_error_zn1`` and ``offset_bpxn``, 30 samples a corner; ``model_mc``, which takes the
+       copy error of each sample into the model's BP-XN offset
    * - 7
      - Follower lag at 318 kHz shifts the null: +1.6 to 2.5 % of f0.
      - blocks lock_code
@@ -78,16 +79,18 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
    * - 11
      - CPU time of the model bench and of a fault aimed at the mismatch row.
      - minor
-     - The circuit fault is aimed at ``lock_code``, which runs at tt only.
+     - The first circuit fault is aimed at ``lock_code``, which runs at tt only, and the one that moves a
+       model figure at ``dac_span``, a 4 s bench. The model bench takes about 8 minutes a corner, most of
+       it the transistors' calibration, and a model_mc sample about 21 s.
      - CI time in the README
    * - 12
      - Second review, case 1: high R and C at 85 C needs gm 1.48 of typical, and with 3 sigma offsets one
        pass must reach 2.4, which the DAC only gives cold. The part then stays at its reset code.
      - blocks f0 across mismatch at a crossing
-     - Not built yet: the mismatch runs at that crossing belong to the model, which comes later. The DAC
-       range measured here is 34 to 211 uS at ss, 1.62 V, 85 C, against about 100 uS needed at the
-       typical point.
-     - listed in ``signoff/pending``
+     - DAC base of 12 units (span 11.1 to 11.8). The model's calibration on 30 mismatch samples at each
+       crossing locks every sample in 48 cycles, with f0 from 317.6 to 321.4 kHz hot (codes 57 to 72) and
+       313.4 to 322.1 kHz cold (codes 8 to 13).
+     - ``sweeps/model_mc.md`` (``make model_mc``)
 
 Review of the first whole circuit
 ---------------------------------
@@ -180,5 +183,7 @@ The numbers below follow that review; the second review's case 1 closes the tabl
    * - case 1
      - High R and C at 85 C with 3 sigma offsets: one pass must reach a code the DAC did not give.
      - blocks f0 across mismatch at a crossing
-     - DAC base of 12 units.
-     - ``sweeps/mismatch.md`` at the hot crossing; ``model_mc`` is not built yet
+     - DAC base of 12 units. Closed by the model's calibration on 30 samples at each crossing: every
+       sample locks, f0 from 313.4 to 322.1 kHz.
+     - ``sweeps/mismatch.md`` at the hot crossing (8 samples, transistors); ``sweeps/model_mc.md`` (30
+       samples at each crossing, model)

@@ -311,3 +311,13 @@ The first ``benches/dac.sp`` stepped the code by alterparam and reset, and took 
 parses the whole deck again (about 1.5 s with the kit's models). The code bits are now sources set by
 alter, and the bench takes 4 s. The ports bench went from 18 to 6 s by reading the X ports on the gain
 conveyor instead of a third one. A model_mc sample takes about 21 s on one core.
+
+Model calibration at the crossings
+----------------------------------
+
+``make model_mc`` (``sweeps/model_mc.md``) ran the model_mc bench on samples 1 to 30 at the hot crossing
+(ss, 1.62 V, 85 C, high R and C) and the cold crossing (ff, 1.62 V, -40 C, low R and C), started at
+3d0bf4b. While it ran, the bench's calls moved into ``model.parameters.calibrated`` (the next commit)
+without a change of what they do. All 60 samples lock in 48 cycles. f0 lies between 317.6 and 321.4 kHz
+hot and between 313.4 and 322.1 kHz cold, and Q between 0.76 and 0.81 hot and between 1.26 and 1.39 cold.
+The lowest code used cold is 8 and the highest hot is 72, so no pass came near an end code.
