@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.table import MeasureError
-from model.simulate import calibrate, response
+from model.simulate import calibrate, model_card, response
 
 ROOT = Path(__file__).resolve().parent.parent
 TONE = 318e3
@@ -17,6 +17,12 @@ OMEGA = 2 * math.pi * TONE
 BENCHES = ("ports", "conveyor", "dac", "comparator", "decision")
 NEXT_STAGE = 0.5e-12  # on bp and bpn in the benches, and in the model's own deck
 WIRE = 20e-15  # cw_y and cw_zn1 of the core
+# Parameters printed with each run, in the units of the datasheet
+SHOWN = [("c1", 1e12, "_pf"), ("c2", 1e12, "_pf"), ("r1", 1, "_ohms"), ("gain_p", 1, ""), ("delay_p", 1e9, "_ns"),
+         ("gain_n", 1, ""), ("delay_n", 1e9, "_ns"), ("rx_p", 1, "_ohms"), ("rx_n", 1, "_ohms"), ("copy_p", 1, ""),
+         ("copy_n", 1, ""), ("cx_p", 1e12, "_pf"), ("cx_n", 1e12, "_pf"), ("cz_p", 1e12, "_pf"),
+         ("cz_n", 1e12, "_pf"), ("i_base", 1e6, "_ua"), ("i_ref", 1e6, "_ua"), ("gm_ref", 1e6, "_us"),
+         ("gm_exponent", 1, ""), ("gm_curvature", 1, ""), ("delay_gm", 1e9, "_ns")]
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted")
 
@@ -116,7 +122,8 @@ def measure(folder):
     rx_p, rx_n, cy = need(ports, "ports", ["rx_p_ohms", "rx_n_ohms", "cy_pf"])
     zp1, zn1 = need(ports, "ports", ["zp1_pf", "zn1_pf"])
     gz_p, cz_p, gz_n, cz_n = need(ports, "ports", ["gz_p_us", "cz_p_pf", "gz_n_us", "cz_n_pf"])
-    copy_p, copy_n = need(conveyor, "conveyor", ["gain_zp1", "gain_zn1"])
+    copy_p, copy_n, lead_p, lead_n = need(conveyor, "conveyor", ["gain_zp1", "gain_zn1", "phase_zp1_mrad",
+                                                                   "phase_zn1_mrad"])
     vos_p, vos_n, copy_error = need(conveyor, "conveyor", ["vos_p_mv", "vos_n_mv", "copy_error_zn1_ua"])
     ota_input = need(dac, "dac", ["input_pf"])[0]
     comparator = need(figures["comparator"], "comparator", ["vos_mv"])[0]
@@ -125,7 +132,9 @@ def measure(folder):
 
     # gain_n is read across R1, so the open-circuit gain is larger by rx_n over R1. The copies carry the
     # current of the X port's load and of its Cc, so the part that is not the bench's load becomes the
-    # X port's internal capacitance.
+    # X port's internal capacitance, and the copy gain is the in-phase part of the conveyor bench's ratio.
+    copy_p *= math.cos(lead_p * 1e-3)
+    copy_n *= math.cos(lead_n * 1e-3)
     parameters = {
         "c1": c1 * 1e-12, "c2": c2 * 1e-12, "r1": r1,
         "gain_p": gain_p, "delay_p": delay_p * 1e-9,
@@ -145,6 +154,8 @@ def measure(folder):
     parameters["delay_gm"] = float(np.interp(needed, gm, lags))
     notes = {"gm_fit_error_pct": 100 * residual, "comparator_offset_mv": comparator,
              "decision_delay_ns": decision, "vos_mv": parameters["vos"] * 1e3}
+    for name, scale, unit in SHOWN:
+        notes[f"{name}{unit}"] = parameters[name] * scale
     return parameters, comparator * 1e-3, decision * 1e-9, notes
 
 
@@ -155,4 +166,5 @@ def calibrated(folder):
     parameters, comparator_offset, decision_delay, notes = measure(folder / "parameters")
     search = calibrate(folder / "model", parameters, comparator_offset, decision_delay)
     f0, q = response(folder / "model", parameters, search.code)
+    (folder / "model" / "lumquad_card.spice").write_text(model_card(parameters) + "\n")
     return notes, search, f0, q

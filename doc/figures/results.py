@@ -16,8 +16,9 @@ SOURCES = {
                                   "offsets", "clock_delay")},
     "conveyor": "transistors, extracted conveyor",
     "comparator": "transistors, schematic comparator",
-    "model": "model",
-    "model_mc": "model",
+    "dac": "transistors, extracted OTA, schematic DAC and bias mirror",
+    "model": "model against transistors, extracted conveyor and OTA",
+    "model_mc": "model, parameters from transistor benches with the extracted conveyor and OTA",
     "logic": "RTL",
     "flow": "routed logic",
 }
