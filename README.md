@@ -28,17 +28,22 @@ the typical code.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 8e59415 in a clean clone with an empty HOME
+Every figure below is from the `.ci/run` of commit b093303 in a clean clone with an empty HOME
 (`signoff run` on `signoff/lumquad.toml`, `signoff/dxccii.toml` and `signoff/ota.toml`). The conveyor
 (`dxccii`) and the OTA are drawn and simulated from their capacitance-only extraction; the conveyor's
 compensation and bias filters, the passives, the DAC, the bias mirror, the comparator and the clock delay
-are schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
-(ff, 1.98 V, 85 C, low R and C). Mismatch rows are the standard deviation of 30 fixed-seed samples.
+are schematic. The model rows use the Verilog-A model with parameters read at that corner from short
+transistor benches on the same netlists. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows are the standard deviation of 30
+fixed-seed samples, except f0 across mismatch, which gives the range of the 30 samples. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), has the full table, the figures and the calibration interface.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | locked code against the ideal code (LSB) | at most 1, tt | 0 | | | extracted conveyor and OTA |
 | calibrated f0 (kHz) | 302.1 to 333.9 | 317.9 | 317.7 | 323.2 | extracted conveyor and OTA |
+| calibrated f0 across mismatch, 30 samples (kHz) | 302.1 to 333.9 | 316.0 to 320.3 | 316.0 to 320.8 | 315.6 to 324.4 | model, parameters from extracted conveyor and OTA |
+| model's calibrated f0 against the transistors' (%) | at most 3 | 0.50 | 0.31 | 1.99 | model against extracted conveyor and OTA |
 | Q at the calibrated code | 0.7 to 1.4 | 1.01 | 0.82 | 1.27 | extracted conveyor and OTA |
 | lock time (clock cycles) | at most 60 | 48 | 48 | 48 | extracted conveyor and OTA |
 | supply rejection at 318 kHz (dB) | at least 30 (stretch 40) | 38.6 | 37.8 | 38.8 | extracted conveyor and OTA |
@@ -48,24 +53,31 @@ are schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, hig
 | phase margin, xp / xn loop (deg) | at least 45 | 57.2 / 48.0 | 63.2 / 45.8 | 52.2 / 53.4 | extracted conveyor and OTA |
 | start-up settling, slower of ramp and second state (us) | at most 20 | 8.40 | 6.19 | 8.20 | extracted conveyor and OTA |
 | trimmed f0, OTA configuration (kHz) | 302.1 to 333.9 | 318.0 | 320.5 | 319.0 | extracted OTA |
+| DAC tail current span, code 127 over code 0 | at least 10 | 11.53 | 11.14 | 11.81 | extracted OTA, schematic DAC |
 | xp follower offset (mV) | at most 1.5 | 1.15 | 1.15 | 1.17 | extracted conveyor |
 | xn loop offset (mV) | at most 1.5 | 1.90 | 1.92 | 1.91 | extracted conveyor, missed, in `signoff/pending` |
 | ZN1 copy error (uA) | at most 0.1 | 0.063 | 0.079 | 0.054 | extracted conveyor |
 | ZP1 / ZN1 copy gain, relative | at most 0.03 | 0.022 / 0.006 | 0.027 / 0.007 | 0.019 / 0.005 | extracted conveyor |
 | comparator offset (mV) | at most 2 | 1.24 | 1.17 | 1.26 | schematic comparator |
 | BP-XN offset at the trimmed code (mV) | at most 3 | 2.42 | 2.61 | 2.33 | extracted conveyor and OTA |
-| search logic testbench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL |
+| search logic testbench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL, with the model filter |
+| worst slack, slow / fast library (ns, 5 % derate) | at least 0 | 0.544 / 0.162 | | | routed logic, sky130hd |
+| routing, antenna and DRC violations | 0 | 0 | | | routed logic, sky130hd |
 
 The noise figure comes from .noise with the comparator stopped, as it is after lock. The drawn cells pass
-DRC (KLayout and Magic) and LVS; the conveyor is 13,396 um2 and the OTA 372 um2. Both planted faults are
-caught: the comparator inputs swapped in the core (code-error row) and a drain of the OTA quad strapped to
-the mirror track (LVS). The rows of the model and of the search logic's OpenROAD flow are not built yet.
-They stand in `signoff/pending` with the misses at the crossings and on mismatch samples, which come from
-`make crossings` (`sweeps/crossings.md`) and `make mismatch` (`sweeps/mismatch.md`) and are discussed in
-`doc/notes.rst`.
+DRC (KLayout and Magic) and LVS; the conveyor is 13,396 um2 and the OTA 372 um2. The search logic routes to
+1,485 cells (9,615 um2 of cells, fill excluded). All four planted faults are caught: the comparator inputs
+swapped in the core (code-error row), the DAC's base device drawn ten times too wide (DAC span row, a
+parameter of the model's gm law), the second pass of the search deciding with the first pass's sense
+(logic testbench) and a drain of the OTA quad strapped to the mirror track (LVS). The model's calibration
+on 30 mismatch samples at the hot and cold crossings (`make model_mc`, `sweeps/model_mc.md`) locks every
+sample, with f0 from 313.4 to 322.1 kHz.
 
-`.ci/run` took 1234 s on 8 cores for the run that gave the table, and ended with SIGNOFF PASS for
-`dxccii` and `ota` and SIGNOFF OPEN for `lumquad`. The lumquad fault took 532 s of it.
+The open items stand in `signoff/pending` with their best figures: the xn loop offset of the drawn
+conveyor, and the misses of the crossing and mismatch sweeps (`sweeps/crossings.md`,
+`sweeps/mismatch.md`), which are discussed in `doc/notes.rst`.
+
+CI_TIME_LINE
 
 ## Commands
 
@@ -79,11 +91,14 @@ They stand in `signoff/pending` with the misses at the crossings and on mismatch
 | `make layout` | draws the conveyor and the OTA with their klayout.db scripts into `build/gds/` |
 | `make crossings` | outside CI: the shortest bench of each block and the whole-circuit calibration at the four crossings, written to `sweeps/crossings.md` |
 | `make mismatch` | outside CI: the offset benches and the whole-circuit calibration on mismatch samples 1 to 8 at tt and both crossings, written to `sweeps/mismatch.md` |
+| `make model_mc` | outside CI: the model's calibration on mismatch samples 1 to 30 at the hot and cold crossings, written to `sweeps/model_mc.md` |
+| `make figures results RUN=build/signoff/lumquad LABEL="..."` | the datasheet's figures (`doc/figures/*.png`) and results table (`doc/results.rst`) from a finished sign-off run, named by LABEL |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the development machines, together with
-ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` gives
+ngspice 45, Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout (program and Python module), the OpenROAD
+flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` gives
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`.
 
@@ -95,11 +110,12 @@ list of open items in `signoff/pending`.
 | `layout/` | klayout.db scripts of the drawn cells and their drawing helpers |
 | `sweeps/` | the crossing and mismatch sweeps run outside CI, and their committed records |
 | `rtl/` | `lumquad_cal.sv`, the start-up search |
+| `model/` | the Verilog-A band-pass model `lumquad.va`, its ngspice driver, and the reading of its parameters from the short transistor benches |
 | `flow/` | configuration, constraints and hooks of the search logic's OpenROAD flow, and its one-corner timing script |
 | `benches/` | ngspice decks and the command benches that `signoff/lumquad.toml` registers |
 | `measure/` | f0 and Q from an AC sweep, THD, lock cycles and settling, in Python |
 | `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table and design notes; `doc/figures/` holds the scripts of the datasheet's figures and table, and their output |
 
 The blocks are hand-written SPICE, except `spice/tail_dac.spice` (a base sink and 127 repeated unit
 cells) and the 16 replica unit cells between markers in `spice/bias_mirror.spice`, which `spice/tail_dac.py`
