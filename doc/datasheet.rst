@@ -210,19 +210,124 @@ Results
 
 .. include:: results.rst
 
+Behavioural model
+-----------------
+
+``model/lumquad.va`` is a Verilog-A model of the band-pass section for system simulation. ``make model``
+compiles it with OpenVAF into ``build/model/lumquad.osdi``, which ngspice loads with ``pre_osdi``. Its
+terminals are vcm, v1, v2, v3, bp, bpn and the code pins c6 to c0 (MSB first), and it holds C1, C2 and R1
+itself. The port equations are those of the filter with finite gains, lags and parasitics:
+
+- V(xp) = vcm + gain_p (V(y) - vcm) + vos, through a first-order lag delay_p and behind rx_p.
+- V(xn) = vcm - gain_n (V(y) - vcm), through a lag delay_n and behind rx_n.
+- I(zp1) = copy_p (I(xp) - cx_p dV(xp)/dt) into y, and likewise for zn1. cx_p and cx_n stand for the
+  output stages' own Cc, whose current the copies carry although no outside node sees it.
+- gm = gm_ref exp(k x + c x^2) with x = ln(I_tail / i_ref), where I_tail is the base current plus the
+  current of each bit that is set, and the OTA current lags by delay_gm.
+- gz and cz load y and zn1 to vcm (the Z outputs, the OTA inputs, the conveyor's y input and wiring).
+
+The model bench reads every parameter at the corner of the run from short transistor benches on the same
+netlists (``benches/ports.sp``, ``conveyor.sp``, ``dac.sp``, ``comparator.sp`` and ``decision.sp``), runs the
+search logic through d_cosim against the model with a comparator model that carries the measured offset
+and the decision delay of the clock delay cell, and compares the model's calibrated f0 with the
+transistors'. Each run leaves its model card in ``model/lumquad_card.spice`` under its run folder. The main
+parameters of the CI run at b093303 are listed below (nominal devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 14 16
+
+   * - Parameter
+     - Name
+     - tt
+     - ss_cold
+     - ff_hot
+   * - C1 = C2 (pF)
+     - c1, c2
+     - 50.1
+     - 56.0
+     - 44.5
+   * - R1 (kOhm)
+     - r1
+     - 10.01
+     - 10.73
+     - 9.11
+   * - xp follower gain, lag (ns)
+     - gain_p, delay_p
+     - 1.000, 11.3
+     - 1.000, 10.3
+     - 1.001, 11.8
+   * - xn gain, lag (ns)
+     - gain_n, delay_n
+     - 1.006, 43.6
+     - 1.004, 32.5
+     - 1.005, 56.7
+   * - X port resistance, xp / xn (Ohm)
+     - rx_p, rx_n
+     - 101 / 161
+     - 64 / 97
+     - 189 / 387
+   * - Z copy gain, ZP1 / ZN1
+     - copy_p, copy_n
+     - 1.000 / 0.998
+     - 1.001 / 0.998
+     - 1.000 / 0.998
+   * - internal X capacitance, xp / xn (pF)
+     - cx_p, cx_n
+     - 3.01 / 3.50
+     - 3.34 / 3.84
+     - 2.71 / 3.20
+   * - DAC base current, reference tail (uA)
+     - i_base, i_ref
+     - 2.70, 9.46
+     - 2.73, 9.31
+     - 2.69, 9.60
+   * - gm at i_ref (uS), k, c
+     - gm_ref, gm_exponent, gm_curvature
+     - 96.1, 0.814, -0.045
+     - 108.5, 0.834, -0.042
+     - 87.9, 0.815, -0.049
+   * - comparator decision delay (ns)
+     - (comparator model)
+     - 33.2
+     - 26.8
+     - 39.1
+   * - BP-XN offset, nominal devices (mV)
+     - vos
+     - 0.49
+     - 0.28
+     - 1.14
+
+The fit of gm leaves at most 0.66 % of error over the 13 codes read. The model locks at code 29, 39 and 20
+against the transistors' 29, 38 and 21. At ff_hot the transistors lock one code above their ideal code
+(20), which the model finds, so the agreement there (2.0 %) is set by the transistors' own code error.
+
+Search logic implementation
+---------------------------
+
+``make flow`` takes ``rtl/lumquad_cal.sv`` through the OpenROAD flow scripts for sky130hd (``flow/``): cmp_clk
+is a generated clock of clk, the flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C) libraries with a 5 % derate, and the slack is then read with one library loaded at a time. In the CI
+run at b093303 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
+antenna or DRC violation. The worst slack is 0.544 ns at the slow library and 0.162 ns at the fast one,
+both hold checks of the reset synchronizer, while setup keeps 19 ns on the 40 ns reset bound and hundreds
+of ns elsewhere. The routed clk to cmp_clk delay (about 0.5 ns fast and 1.7 ns slow) is not in the
+transistor benches, which run the RTL through d_cosim; it is a sixth of a code at the hot corners and is
+not bounded by the constraints.
+
 Known limitations
 -----------------
 
-The open items of ``signoff/pending`` that bear on the figures above are these.
+The open items of ``signoff/pending`` are these.
 
 - The xn loop offset of the drawn conveyor misses its budget (1.92 mV against 1.5 mV sigma). The BP-XN
   offset that it feeds meets its own row.
 - At the crossing of ff, 1.62 V, 85 C with high R and C the code error is 2 (f0 321.8 kHz), because the
-  clock delay cell is short of the firing delay there. Mismatch sample 8 at that crossing shows the same.
+  clock delay cell is short of the firing delay there. Mismatch sample 8 at the hot crossing shows the same.
+  f0 stays within 1.2 % of 318 kHz.
 - At ss, 1.62 V, -40 C with low R and C, Q is 1.437 against at most 1.4, because Q after the search
-  follows R1 C1 alone.
-- The model, its mismatch bench and the OpenROAD flow of the search logic are not built yet, so their rows
-  are not measured.
+  follows R1 C1 alone, and the spread of R1 C1 between the crossings (2.01 to 1) exceeds the 2 to 1 that
+  the Q limits allow.
 
 Figures
 -------
@@ -230,23 +335,23 @@ Figures
 .. figure:: figures/bandpass.png
 
    Band-pass magnitude and phase at the calibrated code of each corner, from the AC sweeps of the
-   calibration bench in the CI run at f6b2265.
+   calibration bench in the CI run at b093303.
 
 .. figure:: figures/code_trace.png
 
    DAC code against clock cycles after reset release during the whole-circuit calibration at tt, from the
-   transient of the calibration bench in the CI run at f6b2265.
+   transient of the calibration bench in the CI run at b093303.
+
+.. figure:: figures/mismatch.png
+
+   The model's calibrated f0 on 30 mismatch samples at each corner, from the model_mc bench in the CI run
+   at b093303. Each sample takes its parameters from the short transistor benches of that sample.
 
 .. figure:: figures/layout.png
 
    The drawn conveyor (13,396 um2) and OTA (372 um2), main layers, from the GDS that the CI run at
-   f6b2265 signed off (no DRC violation, LVS match of 126 devices and 18 ports, and of 6 devices and 6
-   ports).
-
-The mismatch figure (calibrated f0 of the model across 30 samples at each corner, against the 302.1 to
-333.9 kHz limits) is made by ``doc/figures/mismatch.py`` from the model_mc bench. The CI run at f6b2265
-has no model_mc bench, so the figure is not made yet.
+   b093303 built from ``layout/dxccii.py`` and ``layout/ota.py``.
 
 The figures and the results table are rebuilt from a finished sign-off run by::
 
-    make figures results RUN=build/signoff/lumquad LABEL="CI run at f6b2265"
+    make figures results RUN=build/signoff/lumquad LABEL="CI run at b093303"

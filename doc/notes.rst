@@ -321,3 +321,12 @@ Model calibration at the crossings
 without a change of what they do. All 60 samples lock in 48 cycles. f0 lies between 317.6 and 321.4 kHz
 hot and between 313.4 and 322.1 kHz cold, and Q between 0.76 and 0.81 hot and between 1.26 and 1.39 cold.
 The lowest code used cold is 8 and the highest hot is 72, so no pass came near an end code.
+
+Planted logic fault voided instead of caught
+--------------------------------------------
+
+In the CI run at b093303 the planted logic fault (the second pass reading cmp_q with the first pass's
+sense) gave 72 failures, yet it counted as no catch. The unit testbench ended in $fatal on any failure, and
+the line that Icarus prints for it made the harness void the run instead of reading its counts. The
+testbench now prints its counts and finishes, and ``benches/logic.sh`` still fails when the counts are
+missing.

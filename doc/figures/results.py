@@ -55,7 +55,8 @@ def margin(row, value):
 
 
 def corner_of(where):
-    return where.split(",")[0].strip()
+    """The corner of a place in values.csv: "tt", "tt, sigma of 30 samples" or "tt sample 4"."""
+    return where.split(",")[0].split(" sample ")[0].strip()
 
 
 parser = argparse.ArgumentParser(description="Results table of the datasheet from a sign-off run")
