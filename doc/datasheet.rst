@@ -231,7 +231,7 @@ netlists (``benches/ports.sp``, ``conveyor.sp``, ``dac.sp``, ``comparator.sp`` a
 search logic through d_cosim against the model with a comparator model that carries the measured offset
 and the decision delay of the clock delay cell, and compares the model's calibrated f0 with the
 transistors'. Each run leaves its model card in ``model/lumquad_card.spice`` under its run folder. The main
-parameters of the CI run at b093303 are listed below (nominal devices).
+parameters of the CI run at 54c4ed7 are listed below (nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ Search logic implementation
 ``make flow`` takes ``rtl/lumquad_cal.sv`` through the OpenROAD flow scripts for sky130hd (``flow/``): cmp_clk
 is a generated clock of clk, the flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
 -40 C) libraries with a 5 % derate, and the slack is then read with one library loaded at a time. In the CI
-run at b093303 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
+run at 54c4ed7 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
 antenna or DRC violation. The worst slack is 0.544 ns at the slow library and 0.162 ns at the fast one,
 both hold checks of the reset synchronizer, while setup keeps 19 ns on the 40 ns reset bound and hundreds
 of ns elsewhere. The routed clk to cmp_clk delay (about 0.5 ns fast and 1.7 ns slow) is not in the
@@ -335,23 +335,24 @@ Figures
 .. figure:: figures/bandpass.png
 
    Band-pass magnitude and phase at the calibrated code of each corner, from the AC sweeps of the
-   calibration bench in the CI run at b093303.
+   calibration bench in the CI run at 54c4ed7.
 
 .. figure:: figures/code_trace.png
 
    DAC code against clock cycles after reset release during the whole-circuit calibration at tt, from the
-   transient of the calibration bench in the CI run at b093303.
+   transient of the calibration bench in the CI run at 54c4ed7.
 
 .. figure:: figures/mismatch.png
 
    The model's calibrated f0 on 30 mismatch samples at each corner, from the model_mc bench in the CI run
-   at b093303. Each sample takes its parameters from the short transistor benches of that sample.
+   at 54c4ed7. Each sample takes its parameters from the short transistor benches of that sample.
 
 .. figure:: figures/layout.png
 
    The drawn conveyor (13,396 um2) and OTA (372 um2), main layers, from the GDS that the CI run at
-   b093303 built from ``layout/dxccii.py`` and ``layout/ota.py``.
+   54c4ed7 built from ``layout/dxccii.py`` and ``layout/ota.py`` and signed off (no DRC violation, LVS
+   match).
 
 The figures and the results table are rebuilt from a finished sign-off run by::
 
-    make figures results RUN=build/signoff/lumquad LABEL="CI run at b093303"
+    make figures results RUN=build/signoff/lumquad LABEL="CI run at 54c4ed7"

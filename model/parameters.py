@@ -135,6 +135,10 @@ def measure(folder):
     # X port's internal capacitance, and the copy gain is the in-phase part of the conveyor bench's ratio.
     copy_p *= math.cos(lead_p * 1e-3)
     copy_n *= math.cos(lead_n * 1e-3)
+
+    # With the loop closed zn1 carries no DC current, so xn settles R1 times the ZN1 copy error below v2
+    # and y as far above through the xn loop. BP-XN is then the two follower offsets plus 2 R1 times the
+    # copy error, as the offsets bench reads it on the held core.
     parameters = {
         "c1": c1 * 1e-12, "c2": c2 * 1e-12, "r1": r1,
         "gain_p": gain_p, "delay_p": delay_p * 1e-9,

@@ -28,7 +28,7 @@ the typical code.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit b093303 in a clean clone with an empty HOME
+Every figure below is from the `.ci/run` of commit 54c4ed7 in a clean clone with an empty HOME
 (`signoff run` on `signoff/lumquad.toml`, `signoff/dxccii.toml` and `signoff/ota.toml`). The conveyor
 (`dxccii`) and the OTA are drawn and simulated from their capacitance-only extraction; the conveyor's
 compensation and bias filters, the passives, the DAC, the bias mirror, the comparator and the clock delay
@@ -77,7 +77,10 @@ The open items stand in `signoff/pending` with their best figures: the xn loop o
 conveyor, and the misses of the crossing and mismatch sweeps (`sweeps/crossings.md`,
 `sweeps/mismatch.md`), which are discussed in `doc/notes.rst`.
 
-CI_TIME_LINE
+`.ci/run` took 1993 s on 8 cores for the run that gave the table (33 minutes, over the 30-minute aim; the
+lumquad faults took 616 s of it, the comparator fault's whole-circuit calibration most of that), and ended
+with SIGNOFF PASS for `dxccii` and `ota` and SIGNOFF OPEN for `lumquad`. An earlier run at b093303 gave
+the same figures but failed at the faults, because the logic testbench ended in $fatal (see the notes).
 
 ## Commands
 
