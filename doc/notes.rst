@@ -330,3 +330,16 @@ sense) gave 72 failures, yet it counted as no catch. The unit testbench ended in
 the line that Icarus prints for it made the harness void the run instead of reading its counts. The
 testbench now prints its counts and finishes, and ``benches/logic.sh`` still fails when the counts are
 missing.
+
+Clock delay against the firing delay over the corners
+-----------------------------------------------------
+
+``benches/clock_delay.sp`` at 54c4ed7 gives the cell's delay less the firing delay as -0.2 ns at tt
+(-0.02 of a code), -3.1 ns at ff_hot (-0.18), and from ``sweeps/crossings.md`` +2.1 ns at
+ss_cold_rc_low, -6.4 ns at ff_hot_rc_high (-1.92 of a code) and -2.4 ns at the hot crossing. The error
+grows with temperature, because the xn lag that sets the firing delay rises from 32.5 ns at ss_cold to
+56.7 ns at ff_hot (the model bench's delay_n) while the cell's ramp, set by PMOS load gates and a fixed
+5 uA, rises less. A uniform change cannot close it: the 16 % longer delay that ff_hot_rc_high needs would
+put tt 0.66 of a code off. The cell's threshold must follow the xn pair's gm instead, which is the next
+step for ``crossing_code_ff_hot_rc_high`` and ``mismatch_code_hot_crossing``. f0 stays within 1.2 % of
+318 kHz at both.

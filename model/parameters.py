@@ -115,6 +115,14 @@ def measure(folder):
     notes), all in SI units."""
     folder = Path(folder)
     figures = {bench: run(folder / bench, bench) for bench in BENCHES}
+    return from_figures(figures, float(os.environ["SIGNOFF_VDIG"]))
+
+
+def from_figures(figures, vdig):
+    """The model's parameters from the figures that each short bench printed, by bench name."""
+    missing = [bench for bench in BENCHES if bench not in figures]
+    if missing:
+        raise MeasureError(f"no figures from the {', '.join(missing)} bench")
     ports, conveyor, dac = figures["ports"], figures["conveyor"], figures["dac"]
 
     c1, c2, r1 = need(ports, "ports", ["c1_pf", "c2_pf", "r1_ohms"])
@@ -149,7 +157,7 @@ def measure(folder):
         "gz_p": gz_p * 1e-6, "gz_n": gz_n * 1e-6,
         "cz_p": (cz_p + cy + ota_input) * 1e-12 + WIRE, "cz_n": (cz_n + ota_input) * 1e-12 + WIRE,
         "vos": (vos_p + vos_n) * 1e-3 + 2 * r1 * copy_error * 1e-6,
-        "vdig": float(os.environ.get("SIGNOFF_VDIG", "1.8")),
+        "vdig": vdig,
         **law,
     }
 
