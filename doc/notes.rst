@@ -343,3 +343,11 @@ grows with temperature, because the xn lag that sets the firing delay rises from
 put tt 0.66 of a code off. The cell's threshold must follow the xn pair's gm instead, which is the next
 step for ``crossing_code_ff_hot_rc_high`` and ``mismatch_code_hot_crossing``. f0 stays within 1.2 % of
 318 kHz at both.
+
+Model search trace
+------------------
+
+The first model decks wrote their transient with wrdata's default six digits, so neighbouring time points
+printed equal and the lock measurement refused the trace as not increasing in time. The decks set
+``numdgt=15``. The model's comparator is clocked 50 ps after a time point forced at the decision instant,
+so that it takes the sign of bp - bpn at that instant rather than at the step before.

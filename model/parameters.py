@@ -137,6 +137,8 @@ def from_figures(figures, vdig):
     comparator = need(figures["comparator"], "comparator", ["vos_mv"])[0]
     decision = need(figures["decision"], "decision", ["decision_delay_ns"])[0]
     law, tails, gm, lags, residual = gm_law(dac)
+    if decision <= 0:
+        raise MeasureError(f"the decision bench gave a delay of {decision} ns, which cannot be")
 
     # gain_n is read across R1, so the open-circuit gain is larger by rx_n over R1. The copies carry the
     # current of the X port's load and of its Cc, so the part that is not the bench's load becomes the
@@ -163,6 +165,8 @@ def from_figures(figures, vdig):
 
     # The OTA's lag is taken at the tail current that puts f0 at 318 kHz.
     needed = OMEGA ** 2 * parameters["c1"] * parameters["c2"] * r1 / (copy_p * copy_n)
+    if np.any(np.diff(gm) <= 0):
+        raise MeasureError("the OTA's gm does not rise with the code, so its lag cannot be read against gm")
     parameters["delay_gm"] = float(np.interp(needed, gm, lags))
     notes = {"gm_fit_error_pct": 100 * residual, "comparator_offset_mv": comparator,
              "decision_delay_ns": decision, "vos_mv": parameters["vos"] * 1e3}

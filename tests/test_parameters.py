@@ -142,3 +142,14 @@ def test_deck_points_bench_includes_at_the_project():
     text = deck("clock_delay", "/h", "/n")
     includes = [line for line in text.splitlines() if line.startswith(".include")][2:]
     assert includes and all('/benches/' in line for line in includes)
+
+
+def test_a_delay_or_gm_that_cannot_be_fails():
+    figures = bench_figures()
+    figures["decision"]["decision_delay_ns"] = -2.0
+    with pytest.raises(MeasureError, match="decision bench"):
+        from_figures(figures, 1.8)
+    figures = bench_figures()
+    figures["dac"]["gm_40_us"] = figures["dac"]["gm_30_us"] * 0.9
+    with pytest.raises(MeasureError, match="does not rise"):
+        from_figures(figures, 1.8)
