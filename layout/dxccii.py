@@ -55,8 +55,8 @@ FOLLOWERS = [
                  tail_pair("n_tb"), tail_pair("n_ta"), tail_pair("p_t"), tail_pair("p_t")), False, False),
     # xp pair, ABBA in W=12 halves
     (12, 4, ["p_qd", "xp_sense", "p_t", "y", "cc_p", "y", "p_t", "xp_sense", "p_qd"], True, False),
-    # xn pairs, each ABBA
-    (12, 4, ["n_qd", "xn_sense", "n_ta", "vcm", "cc_n", "vcm", "n_ta", "xn_sense", "n_qd",
+    # xn pairs, each ABBA in W=16 halves
+    (16, 6, ["n_qd", "xn_sense", "n_ta", "vcm", "cc_n", "vcm", "n_ta", "xn_sense", "n_qd",
              "y", "n_tb", "vcm", "cc_n", "vcm", "n_tb", "y", "n_qd"], True, False),
     # pair cascodes in W=15 fingers, each p_g and n_g under its output devices
     (15, 1, fingers("n_qd", "vbnc_n", "n_d", 8) + [BREAK] + fingers("cc_n", "vbnc_n", "n_g", 8), True, True),

@@ -41,10 +41,10 @@ XNTB0 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 XNTB1 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB2 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTB3 n_tb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA a side; four devices of 96 um2 give about 1.1 mV sigma for the loop
-XNA2 cc_n vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XNB2 cc_n vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNA1 n_qd xn_sense n_ta vss sky130_fd_pr__nfet_01v8_lvt W=32 L=6 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 uA a side; 192 um2 a device, drawn as two W=16 halves with a mismatch each
+XNA2 cc_n vcm n_ta vss sky130_fd_pr__nfet_01v8_lvt W=32 L=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=32 L=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB2 cc_n vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=32 L=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNC1 n_d vbnc_n n_qd vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ pair cascode
 XNC2 n_g vbnc_n cc_n vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side; W/L of 3 keeps the loads' gm, and their share of the offset, low
