@@ -22,7 +22,7 @@ xc1b zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 xc1c zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 xc1d zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 * 10 kOhm at typical: 0.96 kOhm of heads plus 0.995 kOhm/um of 0.35 um body
-xr1 bpn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.09
+xr1 bpn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.19
 
 * COMPARATOR
 xcomparator vdd vss bp bpn cmp_clk_buffered cmp_q_raw strongarm
