@@ -34,16 +34,17 @@ xstart15 start start vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 a
 
 * RAMP AND THRESHOLD
 * Four load units trip together at the vbn unit's 5 uA. The step from the start level is an integral of
-* the load device's 1/gm, and load gates make up the ramp capacitance, as they set the xn loop's second
-* pole. The ramp has no MIM although Cc is one. The firing delay moves by 10 percent from low to high MIM
-* and by 16 percent from ss to ff at 85 C, and the gates follow the process. That counts most where a code
-* step is shortest (3.3 ns at ff_hot_rc_high).
+* the load device's 1/gm, and load gates make up most of the ramp capacitance, as they set the xn loop's
+* second pole. The MIM carries the part of the firing delay that follows Cc, so the cell sees the MIM
+* corner. From ss to ff the followers still slow by about 9 % more than the cell (every device there loses
+* 8 % of gm at its current, and the follower lag grows faster than 1/gm), so the MIM is sized to split that
+* error between the hot corners at ss and ff, where one code is worth only 3 to 4 ns.
 xsense0 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsense1 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsense2 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsense3 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xramp_cap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate only
-xramp_mim ramp vdd sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+xramp_mim ramp vdd sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ about 0.25 pF
 xsense_load sense vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn unit, 5 uA
 
 * OUTPUT

@@ -21,7 +21,8 @@ xc1a zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 xc1b zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 xc1c zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 xc1d zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-* 10 kOhm at typical: 0.96 kOhm of heads plus 0.995 kOhm/um of 0.35 um body
+* 10.1 kOhm at typical (0.96 kOhm of heads plus 0.995 kOhm/um of 0.35 um body), 1 % above 10 kOhm so that
+* Q after the search stays inside its row at both ends of the R C spread
 xr1 bpn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.19
 
 * COMPARATOR
@@ -30,8 +31,8 @@ xdecision_buffer cmp_q_raw vss vss vdig vdig cmp_q sky130_fd_sc_hd__buf_1
 
 * COMPARATOR CLOCK DELAY
 * bp and bpn lag y by one follower delay, so the comparator fires a little more than that after the tone's
-* crossing and the search lands on bp's peak. The cell is made of xn load devices so that its delay
-* follows the followers over the corners.
+* crossing and the search lands on bp's peak. The cell is made of xn load devices and a small MIM so that
+* its delay follows the followers over the corners.
 xclock_delay vdd vss vdig cmp_clk cmp_clk_buffered vbn clock_delay
 
 * CODE BUFFERS
