@@ -18,7 +18,8 @@ filter gives
 - f0 = sqrt(gm / (C1 C2 R1)) = 318 kHz,
 - Q = sqrt(C2 / (gm C1 R1)) = 1.
 
-Once gm is trimmed for f0, Q becomes 1 / (2 pi f0 R1 C1), so the spread of R1 and C1 sets Q. The output
+Once gm is trimmed for f0, Q becomes 1 / (2 pi f0 R1 C1), so the spread of R1 and C1 sets Q. R1 is drawn
+at 10.1 kOhm, 1 % high, which centres Q between the ends of that spread (Q of 0.99 at tt). The output
 follows V(bp) (s^2 C1 C2 R1 / gm + s C1 R1 + 1) = V1 s^2 C1 C2 R1 / gm - V2 + V3 s C1 R1. For the
 band-pass response v3 takes the signal, v1 is tied to vss and v2 to vcm, so no switch sits in the signal
 path. Only this excitation is verified in this release. bpn carries the inverted band-pass response.
@@ -42,8 +43,8 @@ path. Only this excitation is verified in this release. bpn carries the inverted
 The OTA tail is a fixed base current plus a 7-bit binary-weighted current DAC. The StrongARM comparator
 evaluates bp against bpn on the rising edge of its delayed clock. bp and bpn lag y by one follower delay,
 so the clock delay cell makes the comparator fire that much after the tone's crossing and the search lands
-on bp's peak. The cell is made of xn load devices, so that its delay follows the followers over the
-corners. Kit switches clamp y and zn1 to vcm while rst_n is low, because the loop has a second DC
+on bp's peak. The cell is made of xn load devices and a small MIM, so that its delay follows the
+followers over the corners. Kit switches clamp y and zn1 to vcm while rst_n is low, because the loop has a second DC
 state with y near 0 V. A latch-release device lifts y out of that state if it is ever reached.
 
 Pins
@@ -223,7 +224,8 @@ itself. The port equations are those of the filter with finite gains, lags and p
 - I(zp1) = copy_p (I(xp) - cx_p dV(xp)/dt) into y, and likewise for zn1. cx_p and cx_n stand for the
   output stages' own Cc, whose current the copies carry although no outside node sees it.
 - gm = gm_ref exp(k x + c x^2) with x = ln(I_tail / i_ref), where I_tail is the base current plus the
-  current of each bit that is set, and the OTA current lags by delay_gm.
+  current of each bit that is set. The OTA current is I_tail tanh(gm V(y, zn1) / I_tail), so the tone's
+  swing compresses gm as it does in the transistors, and it lags by delay_gm.
 - gz and cz load y and zn1 to vcm (the Z outputs, the OTA inputs, the conveyor's y input and wiring).
 
 The model bench reads every parameter at the corner of the run from short transistor benches on the same

@@ -112,7 +112,8 @@ The numbers below follow that review; the second review's case 1 closes the tabl
      - The fixed 100 kOhm and 0.3 pF comparator clock delay does not track the followers: 2 LSB low at
        ss_cold and at the hot crossing.
      - degrades margin
-     - ``spice/clock_delay.spice``, a leaf cell whose ramp is set by devices that track the follower delay.
+     - ``spice/clock_delay.spice``, a leaf cell whose ramp is set by devices that track the follower delay,
+       with a small MIM for the part of the delay that follows Cc.
      - ``clock_delay`` and ``calibration`` at the three corners; the four crossings in
        ``sweeps/crossings.md``
    * - 2
@@ -152,15 +153,15 @@ The numbers below follow that review; the second review's case 1 closes the tabl
    * - 8
      - The xn loop's W=6 L=0.5 pairs gave about 6.3 mV sigma, so a 3 sigma part could never be nulled.
      - blocks f0 across mismatch
-     - Both pairs at W=24 L=4, loads at W=12 L=4. The xn loop meets its 1.5 mV on the schematic but gives
-       1.9 mV on the drawn conveyor, so that row stays pending; BP-XN, which it feeds, is met.
+     - Both pairs at W=24 L=4, loads at W=12 L=4. The xn loop met its 1.5 mV on the schematic but gave
+       1.9 mV on the drawn conveyor, so the xn pairs are now W=32 L=6, drawn as W=16 halves.
      - ``offset_xp_follower``, ``offset_xn_loop`` and ``offset_bpxn`` at the three corners
    * - 9
      - A class-A output at 9 uA would need nine times the area for the copy budget, moving its pole under
        the crossover.
      - blocks fix 2
      - Standing current halved to 4.5 uA so that less area is needed; the xn Cc grew to 2.9 pF to keep
-       margin. Class-AB was not needed.
+       margin, and to 3.5 pF with the larger xn pairs. Class-AB was not needed.
      - ``stability``, ``noise`` and ``thd`` at the three corners
    * - 10
      - The DAC span of 9.5 is short of the search's need, and a pass at an end code restarted forever.

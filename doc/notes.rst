@@ -271,10 +271,16 @@ loop at tt, 1.92 mV at ss_cold and 1.91 mV at ff_hot, against 1.19 to 1.21 mV on
 layout draws each pair device as two W=12 halves in an ABBA pattern, and the kit draws a separate
 mismatch for each half. With the schematic split the same way the figure was 1.42 mV at tt, so part of
 the rise is the halves' own spread and part is the draw of samples, which changes with every device
-that extraction adds or renumbers. The BP-XN offset that this term feeds stays within its 3 mV budget on
-the drawn conveyor (2.61 mV at ss_cold and 2.33 mV at ff_hot). The row stays in ``signoff/pending``
-with these figures. Larger xn pairs would cut it, at the cost of xn margin, which is 45.8 degrees at
-ss_cold today.
+that extraction adds or renumbers.
+
+Fix: the four xn pair devices went from W=24 L=4 to W=32 L=6 (192 um2 each), drawn as W=16 halves in the
+same ABBA rows. The longer L rather than W=48 keeps the drain capacitance on cc_n and n_qd down. With the
+old 2.9 pF Cc the xn margin fell to 42.5 degrees at ss_cold (3.2 pF gave 44.6), so the xn Cc is now
+3.5 pF. At 43206d2 the conveyor bench gave 1.31, 1.33 and 1.31 mV for the xn loop at tt, ss_cold and
+ff_hot, and the xn margins were 47.9, 46.7 and 52.5 degrees. The conveyor grew from 13,396 to 16,892 um2.
+The xp follower, which did not change, moved from 1.15 to 1.44 mV at tt with the new draw of samples, which
+leaves it close to its 1.5 mV. The larger Cc lengthens the xn lag by 7 ns at tt, which the clock delay cell
+below follows.
 
 Port impedances of the conveyor
 -------------------------------
@@ -343,6 +349,122 @@ grows with temperature, because the xn lag that sets the firing delay rises from
 put tt 0.66 of a code off. The cell's threshold must follow the xn pair's gm instead, which is the next
 step for ``crossing_code_ff_hot_rc_high`` and ``mismatch_code_hot_crossing``. f0 stays within 1.2 % of
 318 kHz at both.
+
+Clock delay cell at the hot corners
+-----------------------------------
+
+We ran ``benches/clock_delay.sp`` at tt, ss_cold, ff_hot and the four crossings on d21ada3 (nominal devices).
+Over those seven corners the firing delay fits 0.52 times the xp lag plus 0.60 times the xn lag within
+0.5 ns. The xp lag scales with the MIM corner (10.7 against 13.4 ns at ss, -40 C, low and high C), and both
+lags grow by about 1.5 times from -40 to 85 C. Both followers are also 10 to 25 % slower at ff than at ss at
+the same temperature, because every device there has about 8 % less gm at its current (an operating point
+of the xn follower at the four crossings) and the lag grows faster than 1/gm. The cell of that commit grew
+by 1.37 times from -40 to 85 C, did not see the MIM corner and was only 7 % slower at ff.
+
+Two other cells were tried on the same seven corners before the fix below, and both were worse:
+
+- Trip at 2.5 uA (two vbn units in series under the sense devices) and 1 pF of MIM on the ramp, so that the
+  threshold sits deeper in weak inversion. The delay grew by only 1.30 times from ss_cold to the hot
+  crossing, and it was 1.4 codes long at tt, 2.6 at ss_cold and 3.4 at ff_hot_rc_high.
+- The ramp built from xn pair units (nfet_01v8_lvt W=24 L=4), eight sharing 2.5 uA for the start level and
+  two tripping at 5 uA, with a PMOS mirror from a vbn unit. Its delay stayed between 27.1 and 31.3 ns at
+  every corner, 4.9 codes short at ff_hot_rc_high and 2.1 at the hot crossing.
+
+A ramp current of Vth/R was also tried on the cell alone. It follows temperature and the ss to ff shift in
+the right direction, but the resistor's corner moved it by 30 % between ss_cold and ss_cold_rc_low, where
+the firing delay moves by 5 %.
+
+Fix: with the 3.5 pF xn Cc above, part of the xn lag follows the MIM corner too, so the ramp now takes a
+MIM beside its load gates. Cell delay less firing delay at 9c45a22, in codes, from the cell on its own
+against the firing delays of ``benches/clock_delay.sp`` (the two agree within 0.01 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp MIM
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - hot crossing
+     - cold crossing
+   * - none
+     - -0.39
+     - -0.34
+     - -0.42
+     - -0.03
+     - -3.46
+     - -1.70
+     - -0.11
+   * - W=L=9 um
+     - +0.20
+     - +0.47
+     - -0.13
+     - +0.11
+     - -1.34
+     - +0.03
+     - +0.06
+   * - W=L=11 um (design)
+     - +0.43
+     - +0.79
+     - +0.01
+     - +0.18
+     - -0.40
+     - +0.80
+     - +0.15
+
+The sum of the errors at ff_hot_rc_high and the hot crossing stays near 1.2 codes for every size, because
+of the ss to ff shift, so the MIM splits it. A long delay moves the lock down, and on d21ada3 the search
+already locked one code high at ff_hot and at the cold crossing with delay errors under 0.2 of a code, so
+the 11 um MIM leans long. With R1 at 10.1 kOhm (below) the whole-circuit calibration locks within one code of the
+ideal code at tt and at every crossing, and two codes high at ff_hot (22 against 20), where one code is
+17 ns of delay, so the cell is not the cause there. f0 is 324.4 kHz at ff_hot, inside its row.
+
+Model agreement at ff_hot
+-------------------------
+
+With R1 at 10.1 kOhm the transistors lock at code 22 at ff_hot (f0 324.4 kHz) against their ideal code of 20,
+while the model locked at 20 (314.9 kHz), 2.9 % apart against the 3 % row. Both passes of the transistors'
+search end near 22, so it is not an offset. The cell is not the cause either, since one code is 17 ns of
+delay there. The model's OTA was linear, while the transistor OTA compresses under the tone, most at ff_hot
+where Q, and so the swing at y and zn1, is highest. The model's OTA current is now limited to its tail
+current through a tanh. With it the model locks at 21 at ff_hot (319.1 kHz, 1.6 % from the transistors), at
+30 at tt and at 39 at ss_cold (model bench at 9c45a22, model part only; the transistor part of those runs
+timed out on a loaded machine). ``tests/test_model.py`` checks the compression against a describing
+function of the tanh.
+
+Q at the crossings
+------------------
+
+After the search Q is about 1/(2 pi f0 R1 C1), and the kit's R1 C1 product spans 1.90 to 1 between the
+crossings (R1 from 8.05 to 12.14 kOhm and C1 from 44.5 to 56.0 pF, read by ``benches/ports.sp``), which
+leaves 5 % of the row's 2 to 1 for the conveyor's own effect on Q and for f0 off 318 kHz. On d21ada3 the ends
+were 1.437 at ss_cold_rc_low (f0 318.4 kHz) and 0.715 at ff_hot_rc_high (code error 2, f0 321.8 kHz), a
+spread of 2.01 to 1. Three values of R1 were tried on that commit, each with the calibration at both ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1 body length
+     - Q at ss_cold_rc_low (f0, kHz)
+     - Q at ff_hot_rc_high (f0, kHz)
+   * - 9.21 um (1.3 % up)
+     - 1.426 (316.6)
+     - 0.703 (322.9)
+   * - 9.29 um (2.2 % up)
+     - 1.390 (321.8)
+     - 0.6998 (321.7)
+   * - 9.39 um (3.3 % up)
+     - 1.381 (320.3)
+     - 0.692 (321.6)
+
+Each missed one end, because the code error of 2 at ff_hot_rc_high held f0 1.2 % high there. With the clock
+delay cell above (at 9.09 um) that crossing locks within one code (319.5 kHz) and the ends are 1.401 and
+0.714. R1 is now 9.19 um (10.1 kOhm at tt), which gives 1.392 at ss_cold_rc_low and 0.706 at ff_hot_rc_high.
+The margins are small. At ss_cold_rc_low one code moves f0 by 2 %, and a lock one code lower there
+(317 kHz) would give about 1.42. The 1 % larger R1 also moved the transistors' lock at ff_hot from 21 to 22
+(also at 9.14 um), and the model, which locks at 20 there, then agrees within 2.9 % against 3 %.
 
 Model search trace
 ------------------

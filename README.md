@@ -24,7 +24,7 @@ their combination in 1/gm, so the comparator's offset and the BP-XN offset cance
 ```
 
 f0 = sqrt(gm/(C1 C2 R1)) and Q = sqrt(C2/(gm C1 R1)), with R1 = 10 kOhm, C1 = C2 = 50 pF and gm = 100 uS at
-the typical code.
+the typical code. R1 is drawn 1 % high, at 10.1 kOhm, to centre Q between the ends of the kit's R C spread.
 
 ## Results
 
