@@ -19,10 +19,13 @@ def run(corner, bench):
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    figures = [line.split(": ", 1)[1] for line in log.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    printed = [line.split(": ", 1)[1] for line in log.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    figures = [text for text in printed if "=" in text]
     rows = [ROW.match(line).groups() for line in log.splitlines() if ROW.match(line)]
-    # signoff sim exits non-zero for a missed row too; that is counted from the rows.
-    failed = "SIGNOFF ERROR" in log or "runs failed" in log or "Traceback" in log or not figures
+    # signoff sim exits non-zero for a missed row too; that is counted from the rows. A time-out prints its
+    # message where the figures go.
+    failed = ("SIGNOFF ERROR" in log or "runs failed" in log or "Traceback" in log or "had not finished" in log
+              or "not measured" in log or not figures or len(figures) < len(printed))
     return corner, bench, figures, rows, failed, log
 
 
