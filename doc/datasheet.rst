@@ -224,8 +224,7 @@ itself. The port equations are those of the filter with finite gains, lags and p
 - I(zp1) = copy_p (I(xp) - cx_p dV(xp)/dt) into y, and likewise for zn1. cx_p and cx_n stand for the
   output stages' own Cc, whose current the copies carry although no outside node sees it.
 - gm = gm_ref exp(k x + c x^2) with x = ln(I_tail / i_ref), where I_tail is the base current plus the
-  current of each bit that is set. The OTA current is I_tail tanh(gm V(y, zn1) / I_tail), so the tone's
-  swing compresses gm as it does in the transistors, and it lags by delay_gm.
+  current of each bit that is set, and the OTA current lags by delay_gm.
 - gz and cz load y and zn1 to vcm (the Z outputs, the OTA inputs, the conveyor's y input and wiring).
 
 The model bench reads every parameter at the corner of the run from short transistor benches on the same

@@ -425,14 +425,19 @@ Model agreement at ff_hot
 -------------------------
 
 With R1 at 10.1 kOhm the transistors lock at code 22 at ff_hot (f0 324.4 kHz) against their ideal code of 20,
-while the model locked at 20 (314.9 kHz), 2.9 % apart against the 3 % row. Both passes of the transistors'
-search end near 22, so it is not an offset. The cell is not the cause either, since one code is 17 ns of
-delay there. The model's OTA was linear, while the transistor OTA compresses under the tone, most at ff_hot
-where Q, and so the swing at y and zn1, is highest. The model's OTA current is now limited to its tail
-current through a tanh. With it the model locks at 21 at ff_hot (319.1 kHz, 1.6 % from the transistors), at
-30 at tt and at 39 at ss_cold (model bench at 9c45a22, model part only; the transistor part of those runs
-timed out on a loaded machine). ``tests/test_model.py`` checks the compression against a describing
-function of the tanh.
+while the model locks at 20 (314.9 kHz), 2.9 % apart against the 3 % row. Both passes of the transistors'
+search end near 22, so it is not an offset, and the cell is not the cause, since one code is 17 ns of delay
+there. The model's OTA is linear, while the transistor OTA compresses under the tone, most at ff_hot where
+Q, and so the swing at y and zn1, is highest.
+
+We tried an OTA current bounded by its tail current through a tanh. The model then locked at 21 at ff_hot
+(319.1 kHz, 1.6 % from the transistors), at 30 at tt and at 39 at ss_cold (model part of the model bench at
+9c45a22 with that change; the transistor part of those runs timed out on a loaded machine). It was not kept.
+The logic testbench moves f0 to the ends of the DAC range by scaling gm_ref alone, which with a bounded
+output gives a pair with about twice the gm per tail current that a MOS pair can have. The low-range case
+then locked two codes high (code 4 against 2) and the testbench failed, and its cases stay as they are.
+The first cut also stalled ngspice at the first code step when every port was ideal, until the bound
+followed the code through a 1 ns lag.
 
 Q at the crossings
 ------------------

@@ -98,8 +98,7 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
         I(zn1, vcm) <+ gz_n * V(zn1, vcm) + cz_n * ddt(V(zn1, vcm));
 
         // OTA
-        // A mirror-loaded pair gives at most its tail current either way, so the tone's swing compresses gm.
-        I(ota) <+ V(ota) - i_tail * tanh(gm * V(y, zn1) / i_tail) + delay_gm * ddt(V(ota));
+        I(ota) <+ V(ota) - gm * V(y, zn1) + delay_gm * ddt(V(ota));
         I(bp) <+ -V(ota);
     end
 endmodule

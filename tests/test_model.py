@@ -37,14 +37,10 @@ def equation_3(frequency, parameters, code):
 
 def port_model(frequency, parameters, code, load):
     """V(bp)/V(v3) from the node equations of the port model, small signal about vcm."""
-    return np.array([node_voltages(f, parameters, gm_of(parameters, code), load)[2] for f in np.asarray(frequency)])
-
-
-def node_voltages(frequency, parameters, gm, load):
-    """y, zn1, bp, bpn and the X port currents for a unit drive on v3, with the OTA at gm."""
     p = parameters
+    gm = gm_of(p, code)
     result = []
-    for s in [2j * np.pi * frequency]:
+    for s in 2j * np.pi * np.asarray(frequency):
         follow_p = p["gain_p"] / (1 + s * p["delay_p"])
         follow_n = p["gain_n"] / (1 + s * p["delay_n"])
         mirror_p = p["copy_p"] / (1 + s * p["delay_copy_p"])
@@ -60,14 +56,8 @@ def node_voltages(frequency, parameters, gm, load):
             [0, p["gz_n"] + s * (p["cz_n"] + p["c1"]), 0, -mirror_n * s * p["cx_n"], 0, mirror_n],
         ], dtype=complex)
         drive = np.array([0, 0, 0, 0, 0, s * p["c1"]], dtype=complex)
-        result.append(np.linalg.solve(matrix, drive))
-    return result[0]
-
-
-def tanh_gain(x):
-    """Fundamental of tanh(x sin t) over x sin t, the describing function of the OTA's output limit."""
-    angle = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
-    return 2 * np.mean(np.tanh(x * np.sin(angle)) * np.sin(angle)) / x if x > 0 else 1.0
+        result.append(np.linalg.solve(matrix, drive)[2])
+    return np.array(result)
 
 
 def run_deck(folder, name, cases, control):
@@ -184,51 +174,3 @@ def test_offset_appears_between_bp_and_bpn(folder, vos):
     found = re.search(r"^difference = (\S+)", log, re.M)
     assert found, log[-1000:]
     assert float(found.group(1)) == pytest.approx(vos, rel=1e-6, abs=1e-9)
-
-
-# OTA LIMIT
-def large_signal_phase(parameters, code, amplitude, frequency=318e3):
-    """Phase of bp at the tone from the describing function of the OTA's limit, solved to a fixed point."""
-    gm, tail = gm_of(parameters, code), tail_current(parameters, code)
-    effective = gm
-    for _ in range(200):
-        nodes = node_voltages(frequency, parameters, effective, 0)
-        swing = amplitude * abs(nodes[0] - nodes[1])
-        effective = 0.5 * effective + 0.5 * gm * tanh_gain(gm * swing / tail)
-    return np.angle(node_voltages(frequency, parameters, effective, 0)[2])
-
-
-def tone_phase(folder, name, amplitude, code=30):
-    pins = " ".join(f"c{bit}" for bit in range(6, -1, -1))
-    lines = [f"lumquad model test {name}", "vcommon vcm 0 dc 0.9",
-             f"vtone v3 0 dc 0.9 sin(0.9 {amplitude} 318k)",
-             f"nfilter vcm 0 vcm v3 bp bpn {pins} lumquad_filter", model_card({}),
-             *[f"vc{bit} c{bit} 0 dc {1.8 * (code >> bit & 1)}" for bit in range(7)],
-             ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=15",
-             "tran 5n 40u 0 5n", f"wrdata {name}.txt v(bp) v(v3)", ".endc", ".end", ""]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
-    table = read_wrdata(folder / f"{name}.txt", 2)
-    time, bp, tone = table[:, 0], table[:, 1] - 0.9, table[:, 2] - 0.9
-    # six whole periods at the end, long after the start
-    keep = time >= 40e-6 - 6 / 318e3
-    basis = np.column_stack([np.sin(2 * np.pi * 318e3 * time[keep]), np.cos(2 * np.pi * 318e3 * time[keep])])
-    (bp_sin, bp_cos), *_ = np.linalg.lstsq(basis, bp[keep], rcond=None)
-    (tone_sin, tone_cos), *_ = np.linalg.lstsq(basis, tone[keep], rcond=None)
-    return np.angle(complex(bp_sin, bp_cos) / complex(tone_sin, tone_cos))
-
-
-def test_small_tone_follows_the_ac_response(folder):
-    expected = np.angle(port_model([318e3], TYPICAL, 30, 0)[0])
-    assert tone_phase(folder, "small_tone", 1e-3) == pytest.approx(expected, abs=5e-3)
-
-
-def test_large_tone_compresses_gm(folder):
-    # A 70 mV tone swings the OTA input by about its tail current over gm, so f0 falls and bp lags by
-    # 0.17 rad; with twice the tail current the lag would be 0.03 rad.
-    small = np.angle(port_model([318e3], TYPICAL, 30, 0)[0])
-    expected = large_signal_phase(TYPICAL, 30, 0.07)
-    assert expected < small - 0.1
-    assert tone_phase(folder, "large_tone", 0.07) == pytest.approx(expected, abs=0.01)
