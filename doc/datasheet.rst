@@ -232,7 +232,7 @@ netlists (``benches/ports.sp``, ``conveyor.sp``, ``dac.sp``, ``comparator.sp`` a
 search logic through d_cosim against the model with a comparator model that carries the measured offset
 and the decision delay of the clock delay cell, and compares the model's calibrated f0 with the
 transistors'. Each run leaves its model card in ``model/lumquad_card.spice`` under its run folder. The main
-parameters of the CI run at 54c4ed7 are listed below (nominal devices).
+parameters of the CI run at 5b715b2 are listed below (nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -260,24 +260,24 @@ parameters of the CI run at 54c4ed7 are listed below (nominal devices).
      - 1.001, 11.8
    * - xn gain, lag (ns)
      - gain_n, delay_n
-     - 1.006, 43.6
-     - 1.004, 32.5
-     - 1.005, 56.7
+     - 1.008, 50.7
+     - 1.005, 38.5
+     - 1.008, 64.9
    * - X port resistance, xp / xn (Ohm)
      - rx_p, rx_n
-     - 101 / 161
-     - 64 / 97
-     - 189 / 387
+     - 101 / 177
+     - 64 / 106
+     - 189 / 415
    * - Z copy gain, ZP1 / ZN1
      - copy_p, copy_n
-     - 1.000 / 0.998
+     - 1.000 / 0.997
      - 1.001 / 0.998
-     - 1.000 / 0.998
+     - 1.000 / 0.997
    * - internal X capacitance, xp / xn (pF)
      - cx_p, cx_n
-     - 3.01 / 3.50
-     - 3.34 / 3.84
-     - 2.71 / 3.20
+     - 3.01 / 4.59
+     - 3.34 / 4.99
+     - 2.71 / 4.23
    * - DAC base current, reference tail (uA)
      - i_base, i_ref
      - 2.70, 9.46
@@ -290,18 +290,24 @@ parameters of the CI run at 54c4ed7 are listed below (nominal devices).
      - 87.9, 0.815, -0.049
    * - comparator decision delay (ns)
      - (comparator model)
-     - 33.2
-     - 26.8
-     - 39.1
+     - 41.1
+     - 34.1
+     - 46.3
    * - BP-XN offset, nominal devices (mV)
      - vos
-     - 0.49
-     - 0.28
-     - 1.14
+     - 0.50
+     - 0.29
+     - 1.17
 
-The fit of gm leaves at most 0.66 % of error over the 13 codes read. The model locks at code 29, 39 and 20
-against the transistors' 29, 38 and 21. At ff_hot the transistors lock one code above their ideal code
-(20), which the model finds, so the agreement there (2.0 %) is set by the transistors' own code error.
+The fit of gm leaves at most 0.66 % of error over the 13 codes read. The model locks at code 29, 38 and 20
+against the transistors' 30, 38 and 22, which gives 1.08 %, 0.05 % and 2.90 %. At ff_hot the transistors
+lock two codes above their ideal code (20), where the model lands, so the agreement there, within 0.1 % of
+its 3 % row, is set by the transistors' own code error. The transistor OTA compresses under the tone and
+the model's OTA is linear (see the notes).
+
+Note that ``benches/ports.sp`` and ``benches/conveyor.sp`` still draw their own R1 with the 9.09 um body of
+the earlier design, while the core's R1 is 9.19 um (10.1 kOhm at tt). The R1 in the table, and so the
+model's r1, is therefore about 1 % low. They have not been updated in this release.
 
 Search logic implementation
 ---------------------------
@@ -309,7 +315,7 @@ Search logic implementation
 ``make flow`` takes ``rtl/lumquad_cal.sv`` through the OpenROAD flow scripts for sky130hd (``flow/``): cmp_clk
 is a generated clock of clk, the flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
 -40 C) libraries with a 5 % derate, and the slack is then read with one library loaded at a time. In the CI
-run at 54c4ed7 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
+run at 5b715b2 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
 antenna or DRC violation. The worst slack is 0.544 ns at the slow library and 0.162 ns at the fast one,
 both hold checks of the reset synchronizer, while setup keeps 19 ns on the 40 ns reset bound and hundreds
 of ns elsewhere. The routed clk to cmp_clk delay (about 0.5 ns fast and 1.7 ns slow) is not in the
@@ -319,16 +325,17 @@ not bounded by the constraints.
 Known limitations
 -----------------
 
-The open items of ``signoff/pending`` are these.
+Every row is met in the CI run at 5b715b2, the crossing runs and the mismatch runs, and ``signoff/pending`` is
+empty. Some margins are small, and users should know these.
 
-- The xn loop offset of the drawn conveyor misses its budget (1.92 mV against 1.5 mV sigma). The BP-XN
-  offset that it feeds meets its own row.
-- At the crossing of ff, 1.62 V, 85 C with high R and C the code error is 2 (f0 321.8 kHz), because the
-  clock delay cell is short of the firing delay there. Mismatch sample 8 at the hot crossing shows the same.
-  f0 stays within 1.2 % of 318 kHz.
-- At ss, 1.62 V, -40 C with low R and C, Q is 1.437 against at most 1.4, because Q after the search
-  follows R1 C1 alone, and the spread of R1 C1 between the crossings (2.01 to 1) exceeds the 2 to 1 that
-  the Q limits allow.
+- The model agrees with the transistors within 2.90 % at ff_hot against 3 %, because the transistors lock
+  two codes above their ideal code there (f0 324.4 kHz). The code-error row applies at tt only.
+- Q at the crossings lies between 0.706 (ff, 1.62 V, 85 C, high R and C) and 1.392 (ss, 1.62 V, -40 C, low R
+  and C). At the second crossing one code moves f0 by 2 %, and a lock one code lower there would put Q near
+  1.42. The kit's R1 C1 spread alone takes 1.90 of the 2 to 1 that the Q row allows.
+- The xp follower offset is 1.44 to 1.46 mV sigma against 1.5 mV.
+- Supply rejection is 37.6 to 38.6 dB, short of the 40 dB stretch row.
+- The model's r1 is read from bench copies of R1 that are 1 % short (see the model section).
 
 Figures
 -------
@@ -336,24 +343,24 @@ Figures
 .. figure:: figures/bandpass.png
 
    Band-pass magnitude and phase at the calibrated code of each corner, from the AC sweeps of the
-   calibration bench in the CI run at 54c4ed7.
+   calibration bench in the CI run at 5b715b2.
 
 .. figure:: figures/code_trace.png
 
    DAC code against clock cycles after reset release during the whole-circuit calibration at tt, from the
-   transient of the calibration bench in the CI run at 54c4ed7.
+   transient of the calibration bench in the CI run at 5b715b2.
 
 .. figure:: figures/mismatch.png
 
    The model's calibrated f0 on 30 mismatch samples at each corner, from the model_mc bench in the CI run
-   at 54c4ed7. Each sample takes its parameters from the short transistor benches of that sample.
+   at 5b715b2. Each sample takes its parameters from the short transistor benches of that sample.
 
 .. figure:: figures/layout.png
 
-   The drawn conveyor (13,396 um2) and OTA (372 um2), main layers, from the GDS that the CI run at
-   54c4ed7 built from ``layout/dxccii.py`` and ``layout/ota.py`` and signed off (no DRC violation, LVS
+   The drawn conveyor (16,892 um2) and OTA (372 um2), main layers, from the GDS that the CI run at
+   5b715b2 built from ``layout/dxccii.py`` and ``layout/ota.py`` and signed off (no DRC violation, LVS
    match).
 
 The figures and the results table are rebuilt from a finished sign-off run by::
 
-    make figures results RUN=build/signoff/lumquad LABEL="CI run at 54c4ed7"
+    make figures results RUN=build/signoff/lumquad LABEL="CI run at 5b715b2"

@@ -88,8 +88,8 @@ a bench of ``signoff/lumquad.toml``; "not yet covered" means the part that would
        pass must reach 2.4, which the DAC only gives cold. The part then stays at its reset code.
      - blocks f0 across mismatch at a crossing
      - DAC base of 12 units (span 11.1 to 11.8). The model's calibration on 30 mismatch samples at each
-       crossing locks every sample in 48 cycles, with f0 from 317.6 to 321.4 kHz hot (codes 57 to 72) and
-       313.4 to 322.1 kHz cold (codes 8 to 13).
+       crossing locks every sample in 48 cycles, with f0 from 315.6 to 318.0 kHz hot (codes 56 to 71) and
+       313.0 to 321.7 kHz cold (codes 9 to 13), at 5b715b2.
      - ``sweeps/model_mc.md`` (``make model_mc``)
 
 Review of the first whole circuit

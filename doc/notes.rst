@@ -253,8 +253,14 @@ crossings and writes ``sweeps/crossings.md``. Its first run (at 0e580e1) found t
   crossings that set its ends give 1.437 and 0.715, a ratio of 2.01, while the row allows exactly 2, so
   no choice of the nominal R1 or C1 brings both inside. This stays in ``signoff/pending``.
 
-The second run, at c07e904 with the 2.8 pF Cc, is the committed record: every margin is at least 47.5
-degrees, and the two misses above remain (the four psrr_stretch lines are stretch goals).
+The second run, at c07e904 with the 2.8 pF Cc, was the record until the changes below. Every margin there is at least
+47.5 degrees, and the two misses above remained (the four psrr_stretch lines are stretch goals).
+
+The run at 5b715b2, after the larger xn pairs, the clock delay cell's MIM and R1 at 10.1 kOhm, is the
+committed record now. Every row is met there, with code errors of at most 1 and Q from 0.706 to 1.392, and
+only the four psrr_stretch lines (stretch goals) are missed. A first run at 9c45a22 shared the machine with a
+CI run, and its calibration at ss_cold_rc_low timed out. The script printed the time-out message as the
+run's figures and did not count it, so it now counts such a run as failed.
 
 The whole-circuit calibration on samples 1 to 8 (``make mismatch``, ``sweeps/mismatch.md``, run at
 0e580e1 with the 2.5 pF xp Cc) holds this: every sample at tt and at both crossings locks in 48 cycles,
@@ -262,6 +268,10 @@ including sample 3, whose push of -6.6 mV is the largest negative push of the 30
 crossings, and sample 8 (+4.9 mV, the fourth largest positive). f0 lies between 316.6 and 324.4 kHz. One
 sample misses the one-code goal: sample 8 at the hot crossing locks at 59 against 57 (f0 = 321.1 kHz),
 where one code is worth 4 ns of clock delay and the cell is already 1.4 ns short at the nominal sample.
+
+The same sweep at cac13d8, whose circuit is that of 5b715b2 (the model change between them is not used by
+it), is the committed record now. Every one of the 24 samples locks in 48 cycles within one code of its
+ideal code, sample 8 at the hot crossing on it (57), and f0 lies between 314.3 and 324.1 kHz.
 
 xn loop offset on the drawn conveyor
 ------------------------------------
@@ -327,6 +337,11 @@ Model calibration at the crossings
 without a change of what they do. All 60 samples lock in 48 cycles. f0 lies between 317.6 and 321.4 kHz
 hot and between 313.4 and 322.1 kHz cold, and Q between 0.76 and 0.81 hot and between 1.26 and 1.39 cold.
 The lowest code used cold is 8 and the highest hot is 72, so no pass came near an end code.
+
+The same sweep at 5b715b2 (the uncommitted change in its header was the crossing record alone) is the
+committed record now. All 60 samples lock in 48 cycles, with f0 from 315.6 to 318.0 kHz hot and from 313.0
+to 321.7 kHz cold, and codes from 9 to 71. The model's Q reaches 1.41 on one cold sample, 1 % above the
+transistors' because its r1 comes from the benches' 1 % short copy of R1 (see the last note).
 
 Planted logic fault voided instead of caught
 --------------------------------------------
@@ -478,3 +493,13 @@ The first model decks wrote their transient with wrdata's default six digits, so
 printed equal and the lock measurement refused the trace as not increasing in time. The decks set
 ``numdgt=15``. The model's comparator is clocked 50 ps after a time point forced at the decision instant,
 so that it takes the sign of bp - bpn at that instant rather than at the step before.
+
+Bench copies of R1
+------------------
+
+``benches/ports.sp`` and ``benches/conveyor.sp`` draw their own R1 (the xn load and the R1 meter) with the
+9.09 um body of the design before R1 moved to 9.19 um. The change of R1 missed them, which showed only
+after the CI run at 5b715b2, in the model's r1 of 10.0 kOhm at tt. The model therefore reads R1 about 1 %
+low, and the conveyor's xn load is 1 % light. Every row was met with them as they are, and they have not
+been changed in this release. The fix is to take R1's length from one place for the core and the benches.
+

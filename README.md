@@ -28,7 +28,7 @@ the typical code. R1 is drawn 1 % high, at 10.1 kOhm, to centre Q between the en
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 54c4ed7 in a clean clone with an empty HOME
+Every figure below is from the `.ci/run` of commit 5b715b2 in a clean clone with an empty HOME
 (`signoff run` on `signoff/lumquad.toml`, `signoff/dxccii.toml` and `signoff/ota.toml`). The conveyor
 (`dxccii`) and the OTA are drawn and simulated from their capacitance-only extraction; the conveyor's
 compensation and bias filters, the passives, the DAC, the bias mirror, the comparator and the clock delay
@@ -41,46 +41,49 @@ fixed-seed samples, except f0 across mismatch, which gives the range of the 30 s
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | locked code against the ideal code (LSB) | at most 1, tt | 0 | | | extracted conveyor and OTA |
-| calibrated f0 (kHz) | 302.1 to 333.9 | 317.9 | 317.7 | 323.2 | extracted conveyor and OTA |
-| calibrated f0 across mismatch, 30 samples (kHz) | 302.1 to 333.9 | 316.0 to 320.3 | 316.0 to 320.8 | 315.6 to 324.4 | model, parameters from extracted conveyor and OTA |
-| model's calibrated f0 against the transistors' (%) | at most 3 | 0.50 | 0.31 | 1.99 | model against extracted conveyor and OTA |
-| Q at the calibrated code | 0.7 to 1.4 | 1.01 | 0.82 | 1.27 | extracted conveyor and OTA |
+| calibrated f0 (kHz) | 302.1 to 333.9 | 318.4 | 315.3 | 324.4 | extracted conveyor and OTA |
+| calibrated f0 across mismatch, 30 samples (kHz) | 302.1 to 333.9 | 314.0 to 320.1 | 313.8 to 318.2 | 316.3 to 320.6 | model, parameters from extracted conveyor and OTA |
+| model's calibrated f0 against the transistors' (%) | at most 3 | 1.08 | 0.05 | 2.90 | model against extracted conveyor and OTA |
+| Q at the calibrated code | 0.7 to 1.4 | 0.99 | 0.81 | 1.25 | extracted conveyor and OTA |
 | lock time (clock cycles) | at most 60 | 48 | 48 | 48 | extracted conveyor and OTA |
-| supply rejection at 318 kHz (dB) | at least 30 (stretch 40) | 38.6 | 37.8 | 38.8 | extracted conveyor and OTA |
-| THD, 20 mVpp at f0 (%) | at most 1 | 0.16 | 0.042 | 0.46 | extracted conveyor and OTA |
-| output noise, 10 kHz to 3 MHz (uV rms) | at most 80 | 53.4 | 41.9 | 66.4 | extracted conveyor and OTA |
+| supply rejection at 318 kHz (dB) | at least 30 (stretch 40) | 38.4 | 37.6 | 38.6 | extracted conveyor and OTA |
+| THD, 20 mVpp at f0 (%) | at most 1 | 0.17 | 0.043 | 0.47 | extracted conveyor and OTA |
+| output noise, 10 kHz to 3 MHz (uV rms) | at most 80 | 53.3 | 41.9 | 66.4 | extracted conveyor and OTA |
 | analog power (mW) | at most 0.4, tt | 0.282 | | | extracted conveyor and OTA |
-| phase margin, xp / xn loop (deg) | at least 45 | 57.2 / 48.0 | 63.2 / 45.8 | 52.2 / 53.4 | extracted conveyor and OTA |
-| start-up settling, slower of ramp and second state (us) | at most 20 | 8.40 | 6.19 | 8.20 | extracted conveyor and OTA |
+| phase margin, xp / xn loop (deg) | at least 45 | 57.2 / 47.7 | 63.2 / 46.5 | 52.1 / 52.2 | extracted conveyor and OTA |
+| start-up settling, slower of ramp and second state (us) | at most 20 | 8.22 | 6.32 | 7.76 | extracted conveyor and OTA |
 | trimmed f0, OTA configuration (kHz) | 302.1 to 333.9 | 318.0 | 320.5 | 319.0 | extracted OTA |
 | DAC tail current span, code 127 over code 0 | at least 10 | 11.53 | 11.14 | 11.81 | extracted OTA, schematic DAC |
-| xp follower offset (mV) | at most 1.5 | 1.15 | 1.15 | 1.17 | extracted conveyor |
-| xn loop offset (mV) | at most 1.5 | 1.90 | 1.92 | 1.91 | extracted conveyor, missed, in `signoff/pending` |
-| ZN1 copy error (uA) | at most 0.1 | 0.063 | 0.079 | 0.054 | extracted conveyor |
-| ZP1 / ZN1 copy gain, relative | at most 0.03 | 0.022 / 0.006 | 0.027 / 0.007 | 0.019 / 0.005 | extracted conveyor |
+| xp follower offset (mV) | at most 1.5 | 1.44 | 1.45 | 1.46 | extracted conveyor |
+| xn loop offset (mV) | at most 1.5 | 1.31 | 1.33 | 1.31 | extracted conveyor |
+| ZN1 copy error (uA) | at most 0.1 | 0.064 | 0.080 | 0.055 | extracted conveyor |
+| ZP1 / ZN1 copy gain, relative | at most 0.03 | 0.021 / 0.006 | 0.024 / 0.007 | 0.018 / 0.005 | extracted conveyor |
 | comparator offset (mV) | at most 2 | 1.24 | 1.17 | 1.26 | schematic comparator |
-| BP-XN offset at the trimmed code (mV) | at most 3 | 2.42 | 2.61 | 2.33 | extracted conveyor and OTA |
+| BP-XN offset at the trimmed code (mV) | at most 3 | 2.61 | 2.85 | 2.49 | extracted conveyor and OTA |
 | search logic testbench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL, with the model filter |
 | worst slack, slow / fast library (ns, 5 % derate) | at least 0 | 0.544 / 0.162 | | | routed logic, sky130hd |
 | routing, antenna and DRC violations | 0 | 0 | | | routed logic, sky130hd |
 
 The noise figure comes from .noise with the comparator stopped, as it is after lock. The drawn cells pass
-DRC (KLayout and Magic) and LVS; the conveyor is 13,396 um2 and the OTA 372 um2. The search logic routes to
+DRC (KLayout and Magic) and LVS; the conveyor is 16,892 um2 and the OTA 372 um2. The search logic routes to
 1,485 cells (9,615 um2 of cells, fill excluded). All four planted faults are caught: the comparator inputs
 swapped in the core (code-error row), the DAC's base device drawn ten times too wide (DAC span row, a
 parameter of the model's gm law), the second pass of the search deciding with the first pass's sense
 (logic testbench) and a drain of the OTA quad strapped to the mirror track (LVS). The model's calibration
 on 30 mismatch samples at the hot and cold crossings (`make model_mc`, `sweeps/model_mc.md`) locks every
-sample, with f0 from 313.4 to 322.1 kHz.
+sample, with f0 from 313.0 to 321.7 kHz.
 
-The open items stand in `signoff/pending` with their best figures: the xn loop offset of the drawn
-conveyor, and the misses of the crossing and mismatch sweeps (`sweeps/crossings.md`,
-`sweeps/mismatch.md`), which are discussed in `doc/notes.rst`.
+`signoff/pending` is empty. The crossing runs (`sweeps/crossings.md`, at 5b715b2) meet every row, with
+code errors of at most 1 and Q from 0.706 to 1.392, and miss only the supply rejection stretch row. The
+whole-circuit calibration on mismatch samples 1 to 8 at tt and both crossings (`sweeps/mismatch.md`, same
+circuit) locks every sample within one code. The margins that are small (model agreement at ff_hot, Q at
+the crossings, the xp follower offset) are listed in the datasheet, and `doc/notes.rst` gives the failures
+met on the way with their fixes.
 
-`.ci/run` took 1993 s on 8 cores for the run that gave the table (33 minutes, over the 30-minute aim; the
-lumquad faults took 616 s of it, the comparator fault's whole-circuit calibration most of that), and ended
-with SIGNOFF PASS for `dxccii` and `ota` and SIGNOFF OPEN for `lumquad`. An earlier run at b093303 gave
-the same figures but failed at the faults, because the logic testbench ended in $fatal (see the notes).
+`.ci/run` took 2507 s for the run that gave the table, on 8 cores that it shared with the crossing and
+mismatch sweeps for most of its time, and ended with SIGNOFF PASS for `lumquad`, `dxccii` and `ota`. The
+last run with the machine to itself, at 54c4ed7 before these changes, took 1993 s (33 minutes, over the
+30-minute aim), of which the lumquad faults took 616 s.
 
 ## Commands
 

@@ -1,34 +1,34 @@
 # Calibration on mismatch samples
 
-Written by sweeps/mismatch.py (`make mismatch`) from commit 0e580e1: samples 1 to 8 at each
+Written by sweeps/mismatch.py (`make mismatch`) from commit cac13d8: samples 1 to 8 at each
 corner, with the offsets of the same samples. The comparator sees bp - bpn less its own offset, so a
 pass is pushed by bpxn - vos_cmp.
 
 | corner | sample | bpxn mV | vos_cmp mV | push mV | code | ideal | f0 kHz | Q | cycles | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.65 | 1.24 | -0.59 | 30 | 30 | 317.2558 | 1.0168 | 48 | locked within 1 code |
-| tt | 2 | -1.05 | 1.28 | -2.33 | 34 | 34 | 316.6225 | 1.0106 | 48 | locked within 1 code |
-| tt | 3 | -3.69 | 2.71 | -6.39 | 30 | 30 | 316.7206 | 1.0235 | 48 | locked within 1 code |
-| tt | 4 | -0.59 | 0.67 | -1.26 | 32 | 32 | 318.9775 | 0.9772 | 48 | locked within 1 code |
-| tt | 5 | -0.95 | 0.46 | -1.41 | 30 | 29 | 320.2108 | 1.0060 | 48 | locked within 1 code |
-| tt | 6 | -0.05 | 0.58 | -0.63 | 29 | 29 | 317.8407 | 1.0132 | 48 | locked within 1 code |
-| tt | 7 | 2.77 | 0.29 | 2.48 | 28 | 27 | 321.5007 | 0.9915 | 48 | locked within 1 code |
-| tt | 8 | 4.58 | -0.20 | 4.78 | 27 | 27 | 319.0272 | 1.0251 | 48 | locked within 1 code |
-| hot_crossing | 1 | 0.67 | 1.31 | -0.64 | 65 | 64 | 319.8902 | 0.7844 | 48 | locked within 1 code |
-| hot_crossing | 2 | -1.11 | 1.37 | -2.49 | 72 | 73 | 317.2181 | 0.7840 | 48 | locked within 1 code |
-| hot_crossing | 3 | -3.78 | 2.82 | -6.60 | 64 | 64 | 317.9138 | 0.7923 | 48 | locked within 1 code |
-| hot_crossing | 4 | -0.67 | 0.60 | -1.27 | 66 | 66 | 318.6013 | 0.7642 | 48 | locked within 1 code |
-| hot_crossing | 5 | -1.03 | 0.42 | -1.45 | 62 | 62 | 318.7332 | 0.7877 | 48 | locked within 1 code |
-| hot_crossing | 6 | 0.01 | 0.59 | -0.58 | 63 | 62 | 319.5775 | 0.7835 | 48 | locked within 1 code |
-| hot_crossing | 7 | 2.78 | 0.28 | 2.50 | 60 | 59 | 320.7795 | 0.7726 | 48 | locked within 1 code |
-| hot_crossing | 8 | 4.70 | -0.24 | 4.94 | 59 | 57 | 321.1061 | 0.7909 | 48 | MISSED |
-| cold_crossing | 1 | 0.80 | 1.18 | -0.38 | 11 | 11 | 319.1535 | 1.3385 | 48 | locked within 1 code |
-| cold_crossing | 2 | -0.81 | 1.26 | -2.06 | 14 | 14 | 320.6763 | 1.3229 | 48 | locked within 1 code |
-| cold_crossing | 3 | -3.71 | 2.58 | -6.29 | 12 | 11 | 324.4030 | 1.3247 | 48 | locked within 1 code |
-| cold_crossing | 4 | -0.60 | 0.66 | -1.26 | 12 | 12 | 318.2417 | 1.2846 | 48 | locked within 1 code |
-| cold_crossing | 5 | -0.87 | 0.48 | -1.35 | 11 | 10 | 321.0066 | 1.3230 | 48 | locked within 1 code |
-| cold_crossing | 6 | -0.17 | 0.53 | -0.70 | 10 | 10 | 319.0718 | 1.3342 | 48 | locked within 1 code |
-| cold_crossing | 7 | 2.97 | 0.23 | 2.74 | 10 | 9 | 323.8489 | 1.3042 | 48 | locked within 1 code |
-| cold_crossing | 8 | 4.46 | -0.26 | 4.72 | 10 | 9 | 322.3008 | 1.3480 | 48 | locked within 1 code |
+| tt | 1 | -0.36 | 1.24 | -1.61 | 30 | 31 | 316.2127 | 0.9992 | 48 | locked within 1 code |
+| tt | 2 | -1.08 | 1.28 | -2.36 | 33 | 33 | 319.3836 | 0.9872 | 48 | locked within 1 code |
+| tt | 3 | 2.46 | 2.71 | -0.25 | 31 | 31 | 317.6237 | 0.9779 | 48 | locked within 1 code |
+| tt | 4 | -0.91 | 0.67 | -1.57 | 30 | 31 | 316.3180 | 1.0091 | 48 | locked within 1 code |
+| tt | 5 | -0.80 | 0.46 | -1.26 | 28 | 29 | 315.7611 | 1.0086 | 48 | locked within 1 code |
+| tt | 6 | -0.60 | 0.58 | -1.18 | 30 | 31 | 314.3482 | 0.9928 | 48 | locked within 1 code |
+| tt | 7 | 0.13 | 0.29 | -0.16 | 29 | 29 | 318.7104 | 0.9800 | 48 | locked within 1 code |
+| tt | 8 | 0.96 | -0.20 | 1.15 | 27 | 27 | 318.2091 | 1.0272 | 48 | locked within 1 code |
+| hot_crossing | 1 | -0.37 | 1.31 | -1.68 | 64 | 64 | 317.3632 | 0.7741 | 48 | locked within 1 code |
+| hot_crossing | 2 | -1.19 | 1.37 | -2.56 | 67 | 68 | 315.9906 | 0.7763 | 48 | locked within 1 code |
+| hot_crossing | 3 | 2.36 | 2.82 | -0.47 | 65 | 65 | 317.6453 | 0.7617 | 48 | locked within 1 code |
+| hot_crossing | 4 | -0.99 | 0.60 | -1.60 | 63 | 64 | 315.8798 | 0.7858 | 48 | locked within 1 code |
+| hot_crossing | 5 | -0.96 | 0.42 | -1.39 | 59 | 60 | 316.2571 | 0.7842 | 48 | locked within 1 code |
+| hot_crossing | 6 | -0.61 | 0.59 | -1.21 | 65 | 66 | 316.3822 | 0.7677 | 48 | locked within 1 code |
+| hot_crossing | 7 | 0.08 | 0.28 | -0.20 | 61 | 61 | 317.1723 | 0.7671 | 48 | locked within 1 code |
+| hot_crossing | 8 | 1.10 | -0.24 | 1.34 | 57 | 57 | 317.2793 | 0.8003 | 48 | locked within 1 code |
+| cold_crossing | 1 | -0.33 | 1.18 | -1.51 | 11 | 11 | 318.4027 | 1.3171 | 48 | locked within 1 code |
+| cold_crossing | 2 | -0.76 | 1.26 | -2.02 | 13 | 13 | 319.8629 | 1.3036 | 48 | locked within 1 code |
+| cold_crossing | 3 | 2.58 | 2.58 | 0.00 | 12 | 11 | 321.3927 | 1.2776 | 48 | locked within 1 code |
+| cold_crossing | 4 | -0.75 | 0.66 | -1.41 | 12 | 11 | 322.3571 | 1.3089 | 48 | locked within 1 code |
+| cold_crossing | 5 | -0.55 | 0.48 | -1.04 | 11 | 10 | 323.5869 | 1.2995 | 48 | locked within 1 code |
+| cold_crossing | 6 | -0.61 | 0.53 | -1.15 | 12 | 11 | 324.1483 | 1.2721 | 48 | locked within 1 code |
+| cold_crossing | 7 | 0.51 | 0.23 | 0.28 | 10 | 10 | 317.3886 | 1.2998 | 48 | locked within 1 code |
+| cold_crossing | 8 | 0.74 | -0.26 | 1.01 | 10 | 10 | 320.7938 | 1.3503 | 48 | locked within 1 code |
 
-Samples missed: 1.
+Samples missed: 0.
