@@ -80,10 +80,10 @@ circuit) locks every sample within one code. The margins that are small (model a
 the crossings, the xp follower offset) are listed in the datasheet, and `doc/notes.rst` gives the failures
 met on the way with their fixes.
 
-`.ci/run` took 2507 s for the run that gave the table, on 8 cores that it shared with the crossing and
-mismatch sweeps for most of its time, and ended with SIGNOFF PASS for `lumquad`, `dxccii` and `ota`. The
-last run with the machine to itself, at 54c4ed7 before these changes, took 1993 s (33 minutes, over the
-30-minute aim), of which the lumquad faults took 616 s.
+`.ci/run` at 370dd63, in a clean clone with the 8 cores to itself, took 1719 s (29 minutes, within the
+30-minute aim), ended with SIGNOFF PASS for `lumquad`, `dxccii` and `ota`, and gave the same figures as
+the run at 5b715b2 that made the table. That run took 2507 s, because it shared the machine with the
+crossing and mismatch sweeps.
 
 ## Commands
 
