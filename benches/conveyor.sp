@@ -2,6 +2,7 @@ lumquad conveyor offsets and Z copy gains
 .include ../spice/dxccii.spice
 .include ../spice/dxccii_comp.spice
 .include ../spice/bias_mirror.spice
+.include ../spice/filter_passives.spice
 .param vdig=1.8
 
 * BIAS AND SUPPLIES
@@ -21,7 +22,7 @@ xconveyor vdd 0 vcm y xp xn xp xn zp1 zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p c
 xconveyor_comp 0 vbnc vbnc_p vbnc_n xp xn cc_p cc_n dxccii_comp
 rload_p xp xp_meter 10k
 vmeter_xp xp_meter vcm 0
-xr1 xn xn_meter 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+xr1 vcm vcm vcm vcm xn xn_meter 0 filter_passives $ R1 alone, capacitors shorted
 vmeter_xn xn_meter vcm 0
 vmeter_zp1 zp1 vcm 0
 vmeter_zn1 zn1 vcm 0

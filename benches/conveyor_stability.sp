@@ -7,6 +7,7 @@ lumquad loop stability of each conveyor follower
 .include ../spice/bias_mirror.spice
 .include ../spice/strongarm.spice
 .include ../spice/clock_delay.spice
+.include ../spice/filter_passives.spice
 .include receiver.spice
 .include held_core.spice
 .include static_code.spice

@@ -2,6 +2,7 @@ lumquad conveyor port gains, lags and impedances, and the filter's passives
 .include ../spice/dxccii.spice
 .include ../spice/dxccii_comp.spice
 .include ../spice/bias_mirror.spice
+.include ../spice/filter_passives.spice
 .param vdig=1.8
 
 * BIAS AND SUPPLIES
@@ -24,7 +25,7 @@ vinput input 0 dc 0.9 ac 1
 rinput input y 100
 xgain vdd 0 vcm y xp xn xp xn zp1 zn1 vbn vbnc vbp vbpc vbnc_p vbnc_n cc_p cc_n dxccii
 xgain_comp 0 vbnc vbnc_p vbnc_n xp xn cc_p cc_n dxccii_comp
-xload_n xn load_n 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+xload_n return return return return xn load_n 0 filter_passives $ R1 alone, capacitors shorted
 vmeter_load_n load_n return 0
 vmeter_zp1 zp1 return 0
 vmeter_zn1 zn1 return 0
@@ -43,7 +44,7 @@ xport_z vdd 0 vcm y_hold xp_z xn_z xp_z xn_z zp1_test zn1_test vbn vbnc vbp vbpc
 + vbnc_p_z vbnc_n_z cc_p_z cc_n_z dxccii
 xport_z_comp 0 vbnc vbnc_p_z vbnc_n_z xp_z xn_z cc_p_z cc_n_z dxccii_comp
 rload_p_z xp_z return 10k
-xload_n_z xn_z return 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+xload_n_z return return return return xn_z return 0 filter_passives
 cnext_p_z xp_z 0 0.5p
 cnext_n_z xn_z 0 0.5p
 lbias_zp1 zp1_test return 1T
@@ -52,20 +53,12 @@ itest_zp1 0 zp1_test dc 0 ac 0
 itest_zn1 0 zn1_test dc 0 ac 0
 
 * PASSIVES
-* As drawn in the core: four MIM units for each capacitor and R1 with its body on vss, read at vcm.
+* The core's own cell, with R1's body on vss, read at vcm.
 vcapacitor capacitor_top 0 dc 0.9 ac 1
-xc1a capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1b capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1c capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1d capacitor_top c1_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-vmeter_c1 c1_meter 0 0
-xc2a capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc2b capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc2c capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc2d capacitor_top c2_meter sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-vmeter_c2 c2_meter 0 0
 vresistor resistor_top 0 dc 0.9 ac 1
-xr1 resistor_top r1_meter 0 sky130_fd_pr__res_high_po_0p35 L=9.09
+xpassives capacitor_top c2_meter capacitor_top c1_meter resistor_top r1_meter 0 filter_passives
+vmeter_c1 c1_meter 0 0
+vmeter_c2 c2_meter 0 0
 vmeter_r1 r1_meter 0 0.9
 
 * Lags are first-order time constants, tan(lag)/w. Impedances are read as a conductance and a capacitance

@@ -7,6 +7,7 @@ lumquad band-pass peak at the trimmed code
 .include ../spice/bias_mirror.spice
 .include ../spice/strongarm.spice
 .include ../spice/clock_delay.spice
+.include ../spice/filter_passives.spice
 .include receiver.spice
 .include filter_held.spice
 .include static_code.spice

@@ -497,9 +497,11 @@ so that it takes the sign of bp - bpn at that instant rather than at the step be
 Bench copies of R1
 ------------------
 
-``benches/ports.sp`` and ``benches/conveyor.sp`` draw their own R1 (the xn load and the R1 meter) with the
+``benches/ports.sp`` and ``benches/conveyor.sp`` drew their own R1 (the xn load and the R1 meter) with the
 9.09 um body of the design before R1 moved to 9.19 um. The change of R1 missed them, which showed only
-after the CI run at 5b715b2, in the model's r1 of 10.0 kOhm at tt. The model therefore reads R1 about 1 %
-low, and the conveyor's xn load is 1 % light. Every row was met with them as they are, and they have not
-been changed in this release. The fix is to take R1's length from one place for the core and the benches.
+after the CI run at 5b715b2, in the model's r1 of 10.0 kOhm at tt. The model therefore read R1 about 1 %
+low, and the conveyor's xn load was 1 % light.
 
+Fix: C1, C2 and R1 are now one cell, ``spice/filter_passives.spice``, which the core and both benches
+instantiate (the benches short its capacitors where they need R1 alone). The ports bench then reads
+r1 = 10,107 Ohm at tt (``signoff sim signoff/lumquad.toml ports --corner tt``).

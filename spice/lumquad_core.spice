@@ -12,18 +12,7 @@ xota vdd vss y zn1 bp tail ota
 xdac vss tail vbn vbn_unit dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 tail_dac
 
 * PASSIVES
-* Four MIM units of 12.5 pF each; top plates on the high-impedance nodes y and zn1.
-xc2a y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc2b y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc2c y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc2d y v1 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1a zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1b zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1c zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-xc1d zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
-* 10.1 kOhm at typical (0.96 kOhm of heads plus 0.995 kOhm/um of 0.35 um body), 1 % above 10 kOhm so that
-* Q after the search stays inside its row at both ends of the R C spread
-xr1 bpn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.19
+xpassives y v1 zn1 v3 bpn v2 vss filter_passives
 
 * COMPARATOR
 xcomparator vdd vss bp bpn cmp_clk_buffered cmp_q_raw strongarm
