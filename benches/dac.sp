@@ -41,7 +41,8 @@ rbit6 bit6 code6 1k
 
 * TAIL CURRENT AND GM
 * Code 0 and each single bit give the base and the bit currents, and span is the top code's current over
-* code 0's. gm is read at 318 kHz on codes spread over the range, with its phase as a lag in ns. The output
+* code 0's. The midscale DNL is the step from code 63 to 64 against the mean step, in LSB; the search needs
+* it above -1 to see a monotonic DAC. gm is read at 318 kHz on codes spread over the range, with its phase as a lag in ns. The output
 * current counts into the meter, and input_pf is the capacitance that each OTA input adds to its node.
 .control
 set num_threads=1
@@ -49,7 +50,7 @@ op
 let logic = v(vdig)
 set logic = "$&logic"
 set reading = 0
-foreach trial 0 1 2 4 8 16 32 64 127 0 3 6 10 15 22 30 40 52 66 82 100 127
+foreach trial 0 1 2 4 8 16 32 63 64 127 0 3 6 10 15 22 30 40 52 66 82 100 127
   let level = (floor($trial / 1) - 2 * floor($trial / 2)) * $logic
   alter vbit0 dc = $&level
   let level = (floor($trial / 2) - 2 * floor($trial / 4)) * $logic
@@ -71,9 +72,18 @@ foreach trial 0 1 2 4 8 16 32 64 127 0 3 6 10 15 22 30 40 52 66 82 100 127
     if $trial eq 0
       set base = "$&tail_ua"
     end
+    if $trial eq 63
+      set below_mid = "$&tail_ua"
+    end
+    if $trial eq 64
+      set mid = "$&tail_ua"
+    end
     if $trial eq 127
       let span = tail_ua / $base
       echo span = $&span
+      let lsb = (tail_ua - $base) / 127
+      let dnl_mid = ($mid - $below_mid) / lsb - 1
+      echo dnl_mid_lsb = $&dnl_mid
       set reading = 1
     end
   else

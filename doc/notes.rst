@@ -505,3 +505,18 @@ low, and the conveyor's xn load was 1 % light.
 Fix: C1, C2 and R1 are now one cell, ``spice/filter_passives.spice``, which the core and both benches
 instantiate (the benches short its capacitors where they need R1 alone). The ports bench then reads
 r1 = 10,107 Ohm at tt (``signoff sim signoff/lumquad.toml ports --corner tt``).
+
+DAC midscale step
+-----------------
+
+The search assumes a monotonic DAC, so the dac bench now prints the step from code 63 to 64 against the
+mean step (``dnl_mid_lsb``). With the W=0.42 L=4 unit cells it spread from -1.24 to +1.69 LSB over the 30
+fixed-seed samples at tt (``signoff sim signoff/lumquad.toml dac --corner tt``), and three samples were below
+-0.9 LSB, where the DAC is close to losing a code at midscale. The 64 units of bit 6 and the 63 of the lower
+bits differ only by their own mismatch, so only the unit's area helps.
+
+Fix: the unit cells are W=0.84 L=8, four times the area at the same W/L, so the unit current (set by the
+bias mirror's replicas of the same cell) and its VDS,sat stay as they were. The same bench gives -0.49 to
++0.67 LSB at tt, -0.55 to +0.75 at ss_cold and -0.45 to +0.62 at ff_hot, and the span is 11.7, 11.4 and
+11.9. The larger gates put about 4 times the capacitance on vbn_unit, and the start-up bench still settles
+in 7.3 us at tt and 6.1 us at ss_cold.

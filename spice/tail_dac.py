@@ -4,7 +4,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 BITS = 7
 REPLICAS = 16  # units on the bias mirror's unit line
-UNIT = "sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+UNIT = "sky130_fd_pr__nfet_01v8 W=0.84 L=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
 SWITCH = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 BASE_W, BASE_L, BASE_UA, BASE_UNITS = 2.92, 3, 2.7, 12
 
@@ -29,7 +29,9 @@ def tail_dac():
         f" $ {BASE_UA} uA, {BASE_UNITS} units",
         "",
         "* UNIT CELLS",
-        "* Each cell is a W=0.42 L=4 sink on vbn_unit (0.227 uA, about 0.14 V of VDS,sat) under a W=0.42 L=0.5 switch.",
+        "* Each cell is a W=0.84 L=8 sink on vbn_unit (0.227 uA, about 0.14 V of VDS,sat) under a W=0.42 L=0.5 switch.",
+        "* At W=0.42 L=4 the midscale step (64 units against 63) spread from -1.24 to +1.69 LSB over 30 samples at",
+        "* tt, so the DAC was not monotonic on three of them. Four times the area halves the spread.",
         "* The switch is longer than minimum to keep its leakage off the tail at ff, 85 C.",
     ]
     nodes = []
