@@ -2,28 +2,33 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch model_mc test unit model layout signoff pending flow figures results clean
+.PHONY: setup calibrate crossings mismatch model_mc clock_tolerance test unit model layout signoff pending flow figures results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
 
 # Whole-circuit calibration at the typical corner: prints code, f0 and Q
-calibrate: setup
+calibrate: setup layout model
 	signoff sim signoff/lumquad.toml calibration --corner tt
 
 # Outside CI, each writing a committed record under sweeps/: the shortest bench of each block and the
 # calibration at the four crossings (about 40 CPU minutes, four runs at once), and the calibration on the first 8 mismatch
-# samples at tt and both crossings (about 2.5 CPU hours), three corners at once on two cores each
-crossings: setup layout
+# samples at tt, both crossings and the two ends of Q's spread (about 4 CPU hours), five corners at once on two cores each
+crossings: setup layout model
 	$(PYTHON) sweeps/crossings.py 4
 
-mismatch: setup layout
+mismatch: setup layout model
 	$(PYTHON) sweeps/mismatch.py 8 2
 
 # Outside CI: the model's calibration on mismatch samples 1 to 30 at the hot and cold crossings (about 25
 # CPU minutes, three samples at once at each crossing), written to sweeps/model_mc.md
 model_mc: setup layout model
 	$(PYTHON) sweeps/model_mc.py 30 3
+
+# Outside CI: the calibration at tt with the clock's duty off 50 % and with both edges early or late
+# (13 runs, four at once), written to sweeps/clock_tolerance.md
+clock_tolerance: setup layout model
+	$(PYTHON) sweeps/clock_tolerance.py 4
 
 test: unit signoff pending
 

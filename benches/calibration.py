@@ -19,6 +19,13 @@ RESET = 25e-6
 CYCLES = 66
 RUN = Path(os.environ["SIGNOFF_DIR"])
 SUPPLY = float(os.environ["SIGNOFF_VDIG"])
+
+# Reference clock: 50 % duty on the tone's zero crossings, unless the corner sets another duty or moves
+# both edges (the clock tolerance sweep)
+DUTY = float(os.environ.get("SIGNOFF_CLOCK_DUTY", "0.5"))
+SHIFT = float(os.environ.get("SIGNOFF_CLOCK_SHIFT_NS", "0")) * 1e-9
+if not 0.4 <= DUTY <= 0.6 or abs(SHIFT) >= PERIOD / 4:
+    sys.exit(f"clock duty {DUTY} or edge shift {SHIFT * 1e9} ns is outside what the bench can apply")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted")
 
 
@@ -28,6 +35,7 @@ def ngspice(name, fixtures, body):
     deck.write_text("\n".join([
         f"lumquad calibration, {name}",
         ".param code=30 f_tone=318k tone_amplitude=0.02 tone_ac=1 supply_ac=0 t_reset=25u",
+        f".param clock_high={DUTY * PERIOD:.9g} clock_first_edge={SHIFT % PERIOD:.9g}",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT}/spice/lumquad_core.spice"',

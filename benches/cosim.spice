@@ -1,6 +1,8 @@
 * REFERENCE CLOCK
-* 50 % duty, rising edges on the tone's rising zero crossings, 1 ns edges into 50 Ohm and a kit inverter pair.
-vclock clock_source 0 pulse(0 {vdig} 0 1n 1n {0.5/f_tone-1n} {1/f_tone})
+* Rising edges on the tone's rising zero crossings, 1 ns edges into 50 Ohm and a kit inverter pair.
+* clock_high is the high time and clock_first_edge the first rising edge. An early
+* clock starts one period late.
+vclock clock_source 0 pulse(0 {vdig} {clock_first_edge} 1n 1n {clock_high-1n} {1/f_tone})
 rclock clock_source clock_in 50
 xclock_inv clock_in 0 0 vdig vdig clock_b sky130_fd_sc_hd__inv_1
 xclock_buf clock_b 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2

@@ -372,8 +372,9 @@ We ran ``benches/clock_delay.sp`` at tt, ss_cold, ff_hot and the four crossings 
 Over those seven corners the firing delay fits 0.52 times the xp lag plus 0.60 times the xn lag within
 0.5 ns. The xp lag scales with the MIM corner (10.7 against 13.4 ns at ss, -40 C, low and high C), and both
 lags grow by about 1.5 times from -40 to 85 C. Both followers are also 10 to 25 % slower at ff than at ss at
-the same temperature, because every device there has about 8 % less gm at its current (an operating point
-of the xn follower at the four crossings) and the lag grows faster than 1/gm. The cell of that commit grew
+the same temperature, because the xn follower's pair, loads and output device each have about 8 % less gm
+at their current there (an operating point of the xn follower alone at the four crossings; the xp
+follower's devices were not read) and the lag grows faster than 1/gm. The cell of that commit grew
 by 1.37 times from -40 to 85 C, did not see the MIM corner and was only 7 % slower at ff.
 
 Two other cells were tried on the same seven corners before the fix below, and both were worse:

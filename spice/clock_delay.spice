@@ -36,9 +36,10 @@ xstart15 start start vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 a
 * Four load units trip together at the vbn unit's 5 uA. The step from the start level is an integral of
 * the load device's 1/gm, and load gates make up most of the ramp capacitance, as they set the xn loop's
 * second pole. The MIM carries the part of the firing delay that follows Cc, so the cell sees the MIM
-* corner. From ss to ff the followers still slow by about 9 % more than the cell (every device there loses
-* 8 % of gm at its current, and the follower lag grows faster than 1/gm), so the MIM is sized to split that
-* error between the hot corners at ss and ff, where one code is worth only 3 to 4 ns.
+* corner. From ss to ff the followers still slow by about 9 % more than the cell (the xn follower's pair,
+* loads and output device each lose about 8 % of gm at their current there, from an operating point at the
+* four crossings, and the lag grows faster than 1/gm), so the MIM is sized to split that error between the
+* hot corners at ss and ff, where one code is worth only 3 to 4 ns.
 xsense0 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsense1 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsense2 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -12,21 +12,27 @@ CONFIG = "sweeps/crossings.toml"
 CORNERS = ["ss_cold_rc_low", "ff_hot_rc_high", "hot_crossing", "cold_crossing"]
 BENCHES = ["conveyor", "stability", "comparator", "clock_delay", "power", "psrr", "startup", "calibration"]
 ROW = re.compile(r"^row (\S+), (met|missed)\b[^:]*: (.+?) \(([^)]*)\)")
+FIGURES = re.compile(r"^\w+=[^\s,]+(, \w+=[^\s,]+)*( and \d+ more)?$")
 
 
-def run(corner, bench):
-    out = ROOT / "build" / "crossings" / f"{corner}_{bench}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+def judge(log, corner, bench):
+    """Figures, row verdicts and whether the run failed, from what signoff sim printed for one bench."""
     printed = [line.split(": ", 1)[1] for line in log.splitlines() if line.startswith(f"{bench} {corner}: ")]
-    figures = [text for text in printed if "=" in text]
+    figures = [text for text in printed if FIGURES.match(text)]
     rows = [ROW.match(line).groups() for line in log.splitlines() if ROW.match(line)]
-    # signoff sim exits non-zero for a missed row too; that is counted from the rows. A time-out prints its
-    # message where the figures go.
+    # signoff sim exits non-zero for a missed row too; that is counted from the rows. A time-out or a crash
+    # prints its message where the figures go, so only name=value lists count as figures.
     failed = ("SIGNOFF ERROR" in log or "runs failed" in log or "Traceback" in log or "had not finished" in log
               or "not measured" in log or not figures or len(figures) < len(printed))
-    return corner, bench, figures, rows, failed, log
+    return figures, rows, failed
+
+
+def run(corner, bench, config=CONFIG, folder="crossings"):
+    out = ROOT / "build" / folder / f"{corner}_{bench}"
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    return (corner, bench, *judge(log, corner, bench), log)
 
 
 def main():

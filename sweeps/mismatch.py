@@ -1,6 +1,6 @@
-"""Runs the whole-circuit calibration and the offset benches on the first mismatch samples at tt and
-both crossings, and writes sweeps/mismatch.md, failures included. With --report it reads the runs already
-in build/mismatch instead."""
+"""Runs the whole-circuit calibration and the offset benches on the first mismatch samples at tt, both
+crossings and the two ends of Q's spread, and writes sweeps/mismatch.md, failures included. With --report
+it reads the runs already in build/mismatch instead."""
 
 import re
 import subprocess
@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/mismatch.toml"
-CORNERS = ["tt", "hot_crossing", "cold_crossing"]
+CORNERS = ["tt", "hot_crossing", "cold_crossing", "ss_cold_rc_low", "ff_hot_rc_high"]
+Q_LOW, Q_HIGH = 0.7, 1.4
 FIGURE = re.compile(r"^(\w+) = (\S+)")
 
 
@@ -68,11 +69,14 @@ def main():
             vos = float(comparator.get(sample, {}).get("vos_mv", "nan"))
             result = calibration.get(sample, {})
             cells = [result.get(key, "none") for key in ("code", "ideal_code", "f0_khz", "q", "lock_cycles")]
-            good = result.get("code_error") not in (None, "none") and float(result["code_error"]) <= 1 \
+            locked = result.get("code_error") not in (None, "none") and float(result["code_error"]) <= 1 \
                 and float(result.get("lock_cycles", 999)) <= 60
-            misses += not good
+            q_inside = result.get("q") not in (None, "none") and Q_LOW <= float(result["q"]) <= Q_HIGH
+            verdict = "locked within 1 code, Q inside its row" if locked and q_inside else \
+                "MISSED: " + ", ".join(miss for miss, bad in (("code", not locked), ("Q", not q_inside)) if bad)
+            misses += not (locked and q_inside)
             lines.append(f"| {corner} | {sample} | {bpxn:.2f} | {vos:.2f} | {bpxn - vos:.2f} | "
-                         + " | ".join(cells) + f" | {'locked within 1 code' if good else 'MISSED'} |")
+                         + " | ".join(cells) + f" | {verdict} |")
     lines += ["", f"Samples missed: {misses}.", ""]
     (ROOT / "sweeps" / "mismatch.md").write_text("\n".join(lines))
     print("\n".join(lines))
