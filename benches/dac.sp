@@ -2,7 +2,7 @@ lumquad tail DAC current and OTA gm against code
 .include ../spice/ota.spice
 .include ../spice/tail_dac.spice
 .include ../spice/bias_mirror.spice
-.param vdig=1.8
+.param vdig=1.8 swing=0.02
 
 * BIAS AND SUPPLIES
 vsupply vdd 0 {vdd}
@@ -13,8 +13,9 @@ xbias vdd 0 iref vbn vbnc vbp vbpc vbn_unit bias_mirror
 
 * OTA AND DAC
 * Inputs and output sit at vcm, as y, zn1 and bp do in the filter. The tail meter reads the DAC's current.
-vplus inp 0 dc 0.9 ac 0.5
-vminus inn 0 dc 0.9 ac -0.5
+* The sine is the differential swing that a 40 mVpp tone puts across the OTA at f0 with Q = 1.
+vplus inp 0 dc 0.9 ac 0.5 sin(0.9 {swing/2} 318k)
+vminus inn 0 dc 0.9 ac -0.5 sin(0.9 {-swing/2} 318k)
 xota vdd 0 inp inn out ota_tail ota
 vmeter_tail ota_tail tail 0
 vmeter_out out 0 0.9
@@ -43,6 +44,8 @@ rbit6 bit6 code6 1k
 * Code 0 and each single bit give the base and the bit currents, and span is the top code's current over
 * code 0's. gm is read at 318 kHz on codes spread over the range, with its phase as a lag in ns. The output
 * current counts into the meter, and input_pf is the capacitance that each OTA input adds to its node.
+* On four of those codes gm_swing is the fundamental of the output current over that of the input in a
+* transient at the sine's swing, read on the second of two periods, 200 points a period.
 .control
 set num_threads=1
 op
@@ -83,8 +86,25 @@ foreach trial 0 1 2 4 8 16 32 64 127 0 3 6 10 15 22 30 40 52 66 82 100 127
     let lag_ns = -ph(gm) / (2 * pi * 318k) * 1e9
     echo gm_{$trial}_us = $&gm_us
     echo gm_lag_{$trial}_ns = $&lag_ns
+    let swing_code = ($trial eq 10) or ($trial eq 22) or ($trial eq 40) or ($trial eq 66)
+    if swing_code
+      tran 15.7233n 6.28931u 0 15.7233n
+      linearize
+      let last = length(time) - 2
+      let first = last - 199
+      let phase = 2 * pi * 318k * time[first,last]
+      let current = i(vmeter_out)[first,last]
+      let input = v(inp)[first,last] - v(inn)[first,last]
+      let current_fundamental = mean(current * sin(phase)) ^ 2 + mean(current * cos(phase)) ^ 2
+      let input_fundamental = mean(input * sin(phase)) ^ 2 + mean(input * cos(phase)) ^ 2
+      let gm_swing_us = sqrt(current_fundamental / input_fundamental) * 1e6
+      let swing_mv = 2 * sqrt(input_fundamental) * 1e3
+      echo gm_swing_{$trial}_us = $&gm_swing_us
+      set swing = "$&swing_mv"
+    end
   end
 end
+echo swing_mv = $swing
 ac lin 1 318k 318k
 let input_pf = imag(-i(vplus)) / 0.5 / (2 * pi * 318k) * 1e12
 echo input_pf = $&input_pf

@@ -16,13 +16,20 @@ CODE_LIMIT = 1        # steps from the model's ideal code
 DECISION_DELAY = 0.0  # the ideal model's followers have no lag to match
 
 
-def gm_for_code(code):
-    """gm_ref that puts the bench's f0 at 318 kHz on the given code."""
+def ota_for_code(code):
+    """OTA scaled so that the bench's f0 sits at 318 kHz on the given code.
+
+    gm_ref and every tail current scale together, as a wider pair with more current would, so gm over the
+    tail current at each code stays that of the typical pair and the OTA's compression stays a MOS pair's.
+    """
     tail = TYPICAL["i_base"] + code * TYPICAL["i_bit0"]
     # The 0.5 pF on bp is copied into y against C2, and R1 returns through the 100 Ohm of vcm, so the
     # bench's f0 sits about 1 % above the formula's.
     loads = (TYPICAL["c2"] - 0.5e-12) * (TYPICAL["r1"] - 100) / (TYPICAL["c2"] * TYPICAL["r1"])
-    return loads * TYPICAL["gm_ref"] / (tail / TYPICAL["i_ref"]) ** TYPICAL["gm_exponent"]
+    gm_ref = loads * TYPICAL["gm_ref"] / (tail / TYPICAL["i_ref"]) ** TYPICAL["gm_exponent"]
+    scale = gm_ref / TYPICAL["gm_ref"]
+    currents = ["i_base", "i_ref", *(f"i_bit{bit}" for bit in range(7))]
+    return {"gm_ref": gm_ref, **{name: scale * TYPICAL[name] for name in currents}}
 
 
 # CASES
@@ -36,8 +43,8 @@ CASES = [
     ("offset_bpxn_minus", {"vos": -9e-3}, 1.8e-3, 0.02, ()),
     ("offset_comparator_minus", {"vos": 4.8e-3}, -6e-3, 0.02, ()),
     ("offset_bpxn_plus", {"vos": 9e-3}, -1.8e-3, 0.02, ()),
-    ("range_low", {"gm_ref": gm_for_code(2)}, 0.0, 0.02, ()),
-    ("range_high", {"gm_ref": gm_for_code(125)}, 0.0, 0.02, ()),
+    ("range_low", ota_for_code(2), 0.0, 0.02, ()),
+    ("range_high", ota_for_code(125), 0.0, 0.02, ()),
     ("no_tone_plus", {"vos": 2e-3}, 0.0, 0.0, ()),
     ("no_tone_minus", {"vos": -2e-3}, 0.0, 0.0, ()),
     ("reset_in_pass", {}, 0.0, 0.02, ((MID_PASS, MID_PASS + 2 * PERIOD),)),
@@ -104,7 +111,7 @@ for name, changes, offset, amplitude, reset_pulses in CASES:
         figures, misses = no_tone_case(folder, changes, offset)
     settings = f"vos {1e3 * changes.get('vos', 0):+.1f} mV, comparator {1e3 * offset:+.1f} mV"
     if "gm_ref" in changes:
-        settings += f", gm_ref {1e6 * changes['gm_ref']:.1f} uS"
+        settings += f", gm_ref {1e6 * changes['gm_ref']:.1f} uS, i_ref {1e6 * changes['i_ref']:.2f} uA"
     verdict = "pass" if not misses else "FAIL " + "; ".join(misses)
     print(f"{name:24s} {settings}: {figures}: {verdict}")
     failures += bool(misses)

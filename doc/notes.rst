@@ -440,19 +440,67 @@ Model agreement at ff_hot
 -------------------------
 
 With R1 at 10.1 kOhm the transistors lock at code 22 at ff_hot (f0 324.4 kHz) against their ideal code of 20,
-while the model locks at 20 (314.9 kHz), 2.9 % apart against the 3 % row. Both passes of the transistors'
+while the model locked at 20 (314.9 kHz), 2.9 % apart against the 3 % row. Both passes of the transistors'
 search end near 22, so it is not an offset, and the cell is not the cause, since one code is 17 ns of delay
-there. The model's OTA is linear, while the transistor OTA compresses under the tone, most at ff_hot where
-Q, and so the swing at y and zn1, is highest.
+there. Once the benches read R1 right (``Bench copies of R1`` below) the model locked at 21 (317.6 kHz,
+2.08 %).
 
-We tried an OTA current bounded by its tail current through a tanh. The model then locked at 21 at ff_hot
-(319.1 kHz, 1.6 % from the transistors), at 30 at tt and at 39 at ss_cold (model part of the model bench at
-9c45a22 with that change; the transistor part of those runs timed out on a loaded machine). It was not kept.
-The logic testbench moves f0 to the ends of the DAC range by scaling gm_ref alone, which with a bounded
-output gives a pair with about twice the gm per tail current that a MOS pair can have. The low-range case
-then locked two codes high (code 4 against 2) and the testbench failed, and its cases stay as they are.
-The first cut also stalled ngspice at the first code step when every port was ideal, until the bound
-followed the code through a 1 ns lag.
+We first tried an OTA current bounded by its tail current through a tanh and took it out again. The logic
+testbench moved f0 to the ends of the DAC range by scaling gm_ref alone, which with a bounded output gives a
+pair with about twice the gm per tail current that a MOS pair can have, and the low-range case locked two
+codes high (code 4 against 2).
+
+The model's OTA now gives k I_tail tanh(gm V / (k I_tail)), so its small-signal gm is as before and its
+input range follows the tail current over gm, as a pair's does. ``benches/dac.sp`` reads k on codes 10, 22,
+40 and 66 from a two-period transient at 20 mV of differential swing (what a 40 mVpp tone puts across the
+OTA at Q = 1): gm falls by 1.04 % at code 10 and by 0.58 % at code 66 at tt, which gives k from 1.09 to
+1.17, and the model takes k at the code that puts f0 at 318 kHz (1.124 at tt, 1.111 at ss_cold and 1.107 at
+ff_hot). The transistors' gm against swing follows the law: from 20 to 25 mV the drop grows by 1.56, the
+square of the ratio. The logic testbench's range cases now scale i_base, the bit currents and i_ref with
+gm_ref, so that gm over the tail current stays that of the typical pair at every code. Its low-range case
+then locks at 3 against 2 and the high-range case at 126 against 125, both inside the one-code limit.
+
+The compression moved no lock at the three corners (``signoff sim signoff/lumquad.toml model --corner ...``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model code (f0, kHz)
+     - transistors' code (f0, kHz)
+     - f0 error (%)
+   * - tt
+     - 30 (316.6)
+     - 30 (318.4)
+     - 0.58
+   * - ss_cold
+     - 39 (316.2)
+     - 38 (315.3)
+     - 0.27
+   * - ff_hot
+     - 21 (317.6)
+     - 22 (324.4)
+     - 2.08
+
+The ff_hot gap is not all the OTA's. We ran the transistor filter open at code 21 at ff_hot with 4 and 40 mVpp
+tones and read every port's fundamental. The OTA's gm falls by 1.16 % at 25 mV across it, which the model
+gives (1.13 %), and the xn follower's gain falls by 0.55 %. The other ports do not move by more than 0.01 %.
+bp's phase at 318 kHz moves by -22.5 mrad in the transistors and by -14.7 mrad in the model. The model needs
+about 0.9 % less gm (or a decision about 10 ns earlier) to lock at 22. A trial model that gave the xn
+follower the same tanh, sized for the 0.55 %, still locked at 21 with the ff_hot parameters. Most of the gap
+is the search's own bias: the transistors' small-signal f0 crosses 318 kHz at code 20.5 and their search
+ends above 21, while the model's crosses at 21.1 and its search ends below 21.
+
+Model search stalled on Sparse 1.3
+----------------------------------
+
+With the tanh in the OTA, the search deck of the logic testbench stopped at its first clock edge with
+``Timestep too small`` on the offset cases, or ran on without end, whichever of the offsets was tried. It
+appeared only with the ideal model's zero OTA lag. Scaling the OTA's internal node and moving its lag to the input did
+not help, while KLU or a pivot threshold of 1e-2 cleared every case, so Sparse 1.3 was taking near-zero
+pivots.
+
+Fix: every model deck in ``model/simulate.py`` sets ``.options klu``.
 
 Q at the crossings
 ------------------

@@ -55,9 +55,10 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
     parameter real gm_exponent = 0.7 from [0:inf);
     parameter real gm_curvature = 0.0;
     parameter real delay_gm = 0.0 from [0:inf);
+    parameter real linear_range = 1.12 from (0:inf);  // input range over i_tail / gm
     parameter real vdig = 1.8 from (0:inf);
 
-    real i_tail, x_tail, gm;
+    real i_tail, x_tail, gm, i_limit;
 
     analog function real level;
         input value;
@@ -74,6 +75,7 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
             + i_bit6 * level(V(bit6) / vdig);
         x_tail = ln(max(i_tail, 1e-15) / i_ref);
         gm = gm_ref * exp(gm_exponent * x_tail + gm_curvature * x_tail * x_tail);
+        i_limit = linear_range * max(i_tail, 1e-15);
 
         // PASSIVES
         I(y, v1) <+ c2 * ddt(V(y, v1));
@@ -98,7 +100,9 @@ module lumquad(vcm, v1, v2, v3, bp, bpn, bit6, bit5, bit4, bit3, bit2, bit1, bit
         I(zn1, vcm) <+ gz_n * V(zn1, vcm) + cz_n * ddt(V(zn1, vcm));
 
         // OTA
-        I(ota) <+ V(ota) - gm * V(y, zn1) + delay_gm * ddt(V(ota));
+        // A pair's output flattens as a tanh over an input range that follows its tail current over gm, so
+        // the tone's swing at f0 compresses gm as it does in the transistors. Small-signal gm is unchanged.
+        I(ota) <+ V(ota) - i_limit * tanh(gm * V(y, zn1) / i_limit) + delay_gm * ddt(V(ota));
         I(bp) <+ -V(ota);
     end
 endmodule

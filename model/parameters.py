@@ -22,7 +22,7 @@ SHOWN = [("c1", 1e12, "_pf"), ("c2", 1e12, "_pf"), ("r1", 1, "_ohms"), ("gain_p"
          ("gain_n", 1, ""), ("delay_n", 1e9, "_ns"), ("rx_p", 1, "_ohms"), ("rx_n", 1, "_ohms"), ("copy_p", 1, ""),
          ("copy_n", 1, ""), ("cx_p", 1e12, "_pf"), ("cx_n", 1e12, "_pf"), ("cz_p", 1e12, "_pf"),
          ("cz_n", 1e12, "_pf"), ("i_base", 1e6, "_ua"), ("i_ref", 1e6, "_ua"), ("gm_ref", 1e6, "_us"),
-         ("gm_exponent", 1, ""), ("gm_curvature", 1, ""), ("delay_gm", 1e9, "_ns")]
+         ("gm_exponent", 1, ""), ("gm_curvature", 1, ""), ("delay_gm", 1e9, "_ns"), ("linear_range", 1, "")]
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted")
 
@@ -110,6 +110,48 @@ def gm_law(dac):
     return law, tails, gm, lags, residual
 
 
+def tanh_gain(x):
+    """Fundamental of tanh(x sin t) over x sin t."""
+    angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    return 2 * float(np.mean(np.tanh(x * np.sin(angle)) * np.sin(angle))) / x
+
+
+def tanh_argument(gain):
+    """x at which tanh_gain(x) equals gain, by bisection."""
+    low, high = 0.0, 100.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if tanh_gain(middle) > gain:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def linear_range(dac, law):
+    """gm at each code that the dac bench read at swing, and the OTA's linear range k there.
+
+    The model's OTA gives k I_tail tanh(gm V / (k I_tail)). gm at the swing over gm from .ac sets tanh's
+    argument at that swing, and so k.
+    """
+    swing = need(dac, "dac", ["swing_mv"])[0] * 1e-3
+    codes = sorted(int(name[9:-3]) for name in dac if re.fullmatch(r"gm_swing_\d+_us", name))
+    if len(codes) < 2:
+        raise MeasureError(f"the dac bench read gm at swing at {len(codes)} codes, two or more are needed")
+    if swing <= 0:
+        raise MeasureError(f"the dac bench gave a swing of {swing * 1e3} mV, which cannot be")
+    gm, ranges = [], []
+    for code in codes:
+        small, large = need(dac, "dac", [f"gm_{code}_us", f"gm_swing_{code}_us"])
+        ratio = large / small
+        if not 0 < ratio < 1:
+            raise MeasureError(f"gm at swing over gm is {ratio:.6g} at code {code}, where a pair must compress")
+        tail = law["i_base"] + sum(law[f"i_bit{bit}"] for bit in range(7) if code >> bit & 1)
+        gm.append(small * 1e-6)
+        ranges.append(swing / tanh_argument(ratio) * small * 1e-6 / tail)
+    return np.array(gm), np.array(ranges)
+
+
 def measure(folder):
     """Run the short benches in folder and return (model parameters, comparator offset, decision delay,
     notes), all in SI units."""
@@ -163,11 +205,13 @@ def from_figures(figures, vdig):
         **law,
     }
 
-    # The OTA's lag is taken at the tail current that puts f0 at 318 kHz.
+    # The OTA's lag and linear range are taken at the tail current that puts f0 at 318 kHz.
     needed = OMEGA ** 2 * parameters["c1"] * parameters["c2"] * r1 / (copy_p * copy_n)
     if np.any(np.diff(gm) <= 0):
         raise MeasureError("the OTA's gm does not rise with the code, so its lag cannot be read against gm")
     parameters["delay_gm"] = float(np.interp(needed, gm, lags))
+    swing_gm, ranges = linear_range(dac, law)
+    parameters["linear_range"] = float(np.interp(needed, swing_gm, ranges))
     notes = {"gm_fit_error_pct": 100 * residual, "comparator_offset_mv": comparator,
              "decision_delay_ns": decision, "vos_mv": parameters["vos"] * 1e3}
     for name, scale, unit in SHOWN:

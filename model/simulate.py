@@ -28,7 +28,7 @@ TYPICAL = {
     "gz_p": 0.0, "cz_p": 0.0, "gz_n": 0.0, "cz_n": 0.0,
     "i_base": 2.7e-6, **{f"i_bit{bit}": 2 ** bit * 0.227e-6 for bit in range(7)},
     "i_ref": 9.5e-6, "gm_ref": 100e-6, "gm_exponent": 0.7, "gm_curvature": 0.0, "delay_gm": 0.0,
-    "vos": 0.0, "vdig": 1.8,
+    "linear_range": 1.12, "vos": 0.0, "vdig": 1.8,
 }
 
 
@@ -83,7 +83,9 @@ def ngspice(run, name, lines):
 
 def control(*lines):
     # The OSDI library must be loaded before the netlist is parsed, hence pre_osdi.
-    return [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=15", *lines, ".endc"]
+    # Sparse 1.3 took near-zero pivots on the ideal ports once the OTA had its tanh, and the search deck
+    # stalled at its first clock edge for some offsets; KLU solves the same decks.
+    return [".options klu", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=15", *lines, ".endc"]
 
 
 # AC RESPONSE

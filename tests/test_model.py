@@ -35,29 +35,32 @@ def equation_3(frequency, parameters, code):
     return s * c1 * r1 / (s ** 2 * c1 * c2 * r1 / gm + s * c1 * r1 + 1)
 
 
-def port_model(frequency, parameters, code, load):
+def port_model(frequency, parameters, code, load, gm=None):
     """V(bp)/V(v3) from the node equations of the port model, small signal about vcm."""
+    return np.array([node_voltages(f, parameters, gm_of(parameters, code) if gm is None else gm, load)[2]
+                     for f in np.asarray(frequency)])
+
+
+def node_voltages(frequency, parameters, gm, load):
+    """y, zn1, bp, bpn and the X port currents for a unit drive on v3, with the OTA at gm."""
     p = parameters
-    gm = gm_of(p, code)
-    result = []
-    for s in 2j * np.pi * np.asarray(frequency):
-        follow_p = p["gain_p"] / (1 + s * p["delay_p"])
-        follow_n = p["gain_n"] / (1 + s * p["delay_n"])
-        mirror_p = p["copy_p"] / (1 + s * p["delay_copy_p"])
-        mirror_n = p["copy_n"] / (1 + s * p["delay_copy_n"])
-        ota = gm / (1 + s * p["delay_gm"])
-        # unknowns: y, zn1, bp, bpn, current into the xp port, current into the xn port
-        matrix = np.array([
-            [-follow_p, 0, 1, 0, -p["rx_p"], 0],
-            [follow_n, 0, 0, 1, 0, -p["rx_n"]],
-            [-ota, ota, s * load, 0, 1, 0],
-            [0, 0, 0, s * load + 1 / p["r1"], 0, 1],
-            [p["gz_p"] + s * (p["cz_p"] + p["c2"]), 0, -mirror_p * s * p["cx_p"], 0, mirror_p, 0],
-            [0, p["gz_n"] + s * (p["cz_n"] + p["c1"]), 0, -mirror_n * s * p["cx_n"], 0, mirror_n],
-        ], dtype=complex)
-        drive = np.array([0, 0, 0, 0, 0, s * p["c1"]], dtype=complex)
-        result.append(np.linalg.solve(matrix, drive)[2])
-    return np.array(result)
+    s = 2j * np.pi * frequency
+    follow_p = p["gain_p"] / (1 + s * p["delay_p"])
+    follow_n = p["gain_n"] / (1 + s * p["delay_n"])
+    mirror_p = p["copy_p"] / (1 + s * p["delay_copy_p"])
+    mirror_n = p["copy_n"] / (1 + s * p["delay_copy_n"])
+    ota = gm / (1 + s * p["delay_gm"])
+    # unknowns: y, zn1, bp, bpn, current into the xp port, current into the xn port
+    matrix = np.array([
+        [-follow_p, 0, 1, 0, -p["rx_p"], 0],
+        [follow_n, 0, 0, 1, 0, -p["rx_n"]],
+        [-ota, ota, s * load, 0, 1, 0],
+        [0, 0, 0, s * load + 1 / p["r1"], 0, 1],
+        [p["gz_p"] + s * (p["cz_p"] + p["c2"]), 0, -mirror_p * s * p["cx_p"], 0, mirror_p, 0],
+        [0, p["gz_n"] + s * (p["cz_n"] + p["c1"]), 0, -mirror_n * s * p["cx_n"], 0, mirror_n],
+    ], dtype=complex)
+    drive = np.array([0, 0, 0, 0, 0, s * p["c1"]], dtype=complex)
+    return np.linalg.solve(matrix, drive)
 
 
 def run_deck(folder, name, cases, control):
@@ -118,6 +121,16 @@ def test_ideal_ports_give_equation_3(ideal, label, code):
     assert np.max(np.abs(measured - expected) / np.abs(expected)) < 1e-4
 
 
+def test_linear_range_leaves_small_signal_gm_alone(folder):
+    cases = [(f"range{index}", {"linear_range": value}, code, 0, 1.8)
+             for index, (value, code) in enumerate([(0.3, 30), (0.3, 5), (40.0, 100)])]
+    found = ac_responses(folder, "linear_range", cases)
+    for label, _, code, _, _ in cases:
+        frequency, measured = found[label]
+        expected = equation_3(frequency, TYPICAL, code)
+        assert np.max(np.abs(measured - expected) / np.abs(expected)) < 1e-4
+
+
 def test_ideal_f0_and_q(folder):
     cases = [("fine", {}, 30, 0, 1.8), ("scaled", {"c1": 40e-12, "r1": 15e3, "gm_ref": 80e-6}, 100, 0, 1.8)]
     control = ["ac dec 200 30k 3meg"] + [f"wrdata {label}.txt real(v({label}_bp)) imag(v({label}_bp))"
@@ -174,3 +187,61 @@ def test_offset_appears_between_bp_and_bpn(folder, vos):
     found = re.search(r"^difference = (\S+)", log, re.M)
     assert found, log[-1000:]
     assert float(found.group(1)) == pytest.approx(vos, rel=1e-6, abs=1e-9)
+
+
+# OTA COMPRESSION
+def pair_gain(argument):
+    """Fundamental of tanh(a sin t) over a sin t."""
+    angle = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    return 2 * np.mean(np.tanh(argument * np.sin(angle)) * np.sin(angle)) / argument
+
+
+def large_signal_phase(parameters, code, amplitude, frequency=318e3):
+    """Phase of bp at the tone, with the OTA's gm at the swing across it, solved to a fixed point."""
+    gm, limit = gm_of(parameters, code), parameters["linear_range"] * tail_current(parameters, code)
+    effective = gm
+    for _ in range(200):
+        nodes = node_voltages(frequency, parameters, effective, 0)
+        swing = amplitude * abs(nodes[0] - nodes[1])
+        effective = 0.5 * effective + 0.5 * gm * pair_gain(gm * swing / limit)
+    return np.angle(node_voltages(frequency, parameters, effective, 0)[2])
+
+
+def tone_phase(folder, name, changes, amplitude, code=30):
+    """Phase of bp against the tone from a transient of the model alone, over its last six periods."""
+    pins = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    lines = [f"lumquad model test {name}", "vcommon vcm 0 dc 0.9",
+             f"vtone v3 0 dc 0.9 sin(0.9 {amplitude} 318k)",
+             f"nfilter vcm 0 vcm v3 bp bpn {pins} lumquad_filter", model_card(changes),
+             *[f"vc{bit} c{bit} 0 dc {1.8 * (code >> bit & 1)}" for bit in range(7)],
+             ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=15",
+             "tran 5n 40u 0 5n", f"wrdata {name}.txt v(bp) v(v3)", ".endc", ".end", ""]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    table = read_wrdata(folder / f"{name}.txt", 2)
+    time, bp, tone = table[:, 0], table[:, 1] - 0.9, table[:, 2] - 0.9
+    keep = time >= 40e-6 - 6 / 318e3
+    basis = np.column_stack([np.sin(2 * np.pi * 318e3 * time[keep]), np.cos(2 * np.pi * 318e3 * time[keep])])
+    (bp_sin, bp_cos), *_ = np.linalg.lstsq(basis, bp[keep], rcond=None)
+    (tone_sin, tone_cos), *_ = np.linalg.lstsq(basis, tone[keep], rcond=None)
+    return np.angle(complex(bp_sin, bp_cos) / complex(tone_sin, tone_cos))
+
+
+def test_small_tone_follows_the_ac_response(folder):
+    expected = np.angle(port_model([318e3], TYPICAL, 30, 0)[0])
+    assert tone_phase(folder, "small_tone", {}, 1e-3) == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("name, changes", [("typical", {}), ("narrow", {"linear_range": 0.8}),
+                                           ("low_current", {"i_base": 1.35e-6, "gm_ref": 90e-6})])
+def test_large_tone_compresses_gm(folder, name, changes):
+    # A 60 mV tone lowers gm by a few percent at the typical code, so bp lags its small-signal phase by
+    # about 0.1 rad. Half the linear range would make the lag four times as large.
+    parameters = TYPICAL | changes
+    small = np.angle(port_model([318e3], parameters, 30, 0)[0])
+    expected = large_signal_phase(parameters, 30, 0.06)
+    assert expected < small - 0.05
+    measured = tone_phase(folder, f"large_tone_{name}", changes, 0.06)
+    assert measured - small == pytest.approx(expected - small, rel=0.05)

@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 
 from measure.table import MeasureError
-from model.parameters import deck, from_figures, gm_law, need
+from model.parameters import deck, from_figures, gm_law, linear_range, need
 
 GM_CODES = [0, 3, 6, 10, 15, 22, 30, 40, 52, 66, 82, 100, 127]
+SWING_CODES = [10, 22, 40, 66]
+SWING_MV = 20.0
 BASE_UA = 2.7
 BITS_UA = [0.23 * 2 ** bit * (1 + 0.01 * bit) for bit in range(7)]
 
@@ -15,14 +17,24 @@ def tail_ua(code):
     return BASE_UA + sum(current for bit, current in enumerate(BITS_UA) if code >> bit & 1)
 
 
-def dac_figures(exponent=0.8, curvature=-0.05, gm_30_us=96.0):
+def pair_gain(argument):
+    """Fundamental of tanh(a sin t) over a sin t, from a quarter period."""
+    angle = np.linspace(0, np.pi / 2, 20001)
+    return 4 / (np.pi * argument) * np.trapezoid(np.tanh(argument * np.sin(angle)) * np.sin(angle), angle)
+
+
+def dac_figures(exponent=0.8, curvature=-0.05, gm_30_us=96.0, ranges=lambda code: 1.1):
+    """Figures of the dac bench for a known gm law, with gm at swing from a tanh pair of the given range."""
     reference = tail_ua(30)
-    figures = {"tail_0_ua": BASE_UA, "input_pf": 0.24, "span": tail_ua(127) / BASE_UA}
+    figures = {"tail_0_ua": BASE_UA, "input_pf": 0.24, "span": tail_ua(127) / BASE_UA, "swing_mv": SWING_MV}
     figures |= {f"tail_{1 << bit}_ua": BASE_UA + BITS_UA[bit] for bit in range(7)}
     for code in GM_CODES:
         x = math.log(tail_ua(code) / reference)
         figures[f"gm_{code}_us"] = gm_30_us * math.exp(exponent * x + curvature * x * x)
         figures[f"gm_lag_{code}_ns"] = 6.0 - 0.03 * code
+    for code in SWING_CODES:
+        gm = figures[f"gm_{code}_us"]
+        figures[f"gm_swing_{code}_us"] = gm * pair_gain(SWING_MV * gm / (ranges(code) * tail_ua(code) * 1e3))
     return figures
 
 
@@ -80,6 +92,57 @@ def test_gm_law_needs_every_bit():
     del figures["tail_16_ua"]
     with pytest.raises(MeasureError, match="tail_16_ua"):
         gm_law(figures)
+
+
+# LINEAR RANGE
+@pytest.mark.parametrize("expected", [0.55, 1.1, 2.2])
+def test_linear_range_recovers_a_known_range(expected):
+    figures = dac_figures(ranges=lambda code: expected)
+    gm, ranges = linear_range(figures, gm_law(figures)[0])
+    assert gm == pytest.approx([figures[f"gm_{code}_us"] * 1e-6 for code in SWING_CODES])
+    assert ranges == pytest.approx([expected] * len(SWING_CODES), rel=1e-4)
+
+
+def test_linear_range_is_taken_where_f0_is_318_khz():
+    # gm at the code that puts f0 at 318 kHz with the bench figures below is about 80 uS, near code 22
+    figures = bench_figures()
+    figures["dac"] = dac_figures(ranges=lambda code: 0.8 + 0.01 * code)
+    parameters = from_figures(figures, 1.8)[0]
+    gm = [figures["dac"][f"gm_{code}_us"] * 1e-6 for code in SWING_CODES]
+    needed = (2 * math.pi * 318e3) ** 2 * 50e-12 * 48e-12 * 1e4 / (parameters["copy_p"] * parameters["copy_n"])
+    assert gm[0] < needed < gm[-1]
+    expected = np.interp(needed, gm, [0.8 + 0.01 * code for code in SWING_CODES])
+    assert parameters["linear_range"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_a_gm_at_swing_that_does_not_compress_fails():
+    figures = dac_figures()
+    figures["gm_swing_22_us"] = figures["gm_22_us"] * 1.002
+    with pytest.raises(MeasureError, match="must compress"):
+        linear_range(figures, gm_law(figures)[0])
+    figures["gm_swing_22_us"] = -figures["gm_22_us"]
+    with pytest.raises(MeasureError, match="must compress"):
+        linear_range(figures, gm_law(figures)[0])
+
+
+def test_a_missing_or_garbled_swing_fails():
+    figures = dac_figures()
+    del figures["swing_mv"]
+    with pytest.raises(MeasureError, match="swing_mv"):
+        linear_range(figures, gm_law(figures)[0])
+    figures = dac_figures()
+    figures["swing_mv"] = 0.0
+    with pytest.raises(MeasureError, match="swing"):
+        linear_range(figures, gm_law(figures)[0])
+    figures = dac_figures()
+    for code in SWING_CODES[1:]:
+        del figures[f"gm_swing_{code}_us"]
+    with pytest.raises(MeasureError, match="two or more"):
+        linear_range(figures, gm_law(figures)[0])
+    figures = dac_figures()
+    del figures["gm_40_us"]
+    with pytest.raises(MeasureError, match="gm_40_us"):
+        linear_range(figures, gm_law(figures)[0])
 
 
 # PARAMETERS FROM THE BENCHES
