@@ -42,9 +42,10 @@ rbit6 bit6 code6 1k
 
 * TAIL CURRENT AND GM
 * Code 0 and each single bit give the base and the bit currents, and span is the top code's current over
-* code 0's. The midscale DNL is the step from code 63 to 64 against the mean step, in LSB; the search needs
-* it above -1 to see a monotonic DAC. gm is read at 318 kHz on codes spread over the range, with its phase as a lag in ns. The output
-* current counts into the meter, and input_pf is the capacitance that each OTA input adds to its node.
+* code 0's. The midscale DNL is the step from code 63 to 64 against the mean step, in LSB. The search
+* needs it above -1 to see a monotonic DAC. gm is read at 318 kHz on codes spread over the range, with its
+* phase as a lag in ns. The output current counts into the meter, and input_pf is the capacitance that
+* each OTA input adds to its node.
 * On four of those codes gm_swing is the fundamental of the output current over that of the input in a
 * transient at the sine's swing, read on the second of two periods, 200 points a period.
 .control
