@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup calibrate crossings mismatch model_mc test unit model layout signoff pending flow figures results clean
+.PHONY: setup calibrate crossings mismatch model_mc psrr_paths test unit model layout signoff pending flow figures results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet scipy pytest matplotlib klayout
@@ -19,6 +19,12 @@ crossings: setup layout
 
 mismatch: setup layout
 	$(PYTHON) sweeps/mismatch.py 8 2
+
+# Outside CI: the psrr bench split into the supply paths of each block (each block's vdd alone at AC 1),
+# at the three corners and the four crossings, written to sweeps/psrr_paths.md (about 6 CPU minutes)
+psrr_paths: setup layout model
+	$(PYTHON) sweeps/psrr_paths.py tt ss_cold ff_hot --record sweeps/psrr_paths.md
+	$(PYTHON) sweeps/psrr_paths.py --config sweeps/crossings.toml --jobs 4 ss_cold_rc_low ff_hot_rc_high hot_crossing cold_crossing --record sweeps/psrr_paths.md --append
 
 # Outside CI: the model's calibration on mismatch samples 1 to 30 at the hot and cold crossings (about 25
 # CPU minutes, three samples at once at each crossing), written to sweeps/model_mc.md

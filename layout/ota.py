@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from devices import Canvas, Row, tap_ring  # noqa: E402
 
-WIDTH_N, WIDTH_P, LENGTH = 10, 8, 2
+WIDTH_N, WIDTH_P, LENGTH = 20, 16, 4
 SD = 0.6
 TRACK = 0.5
 
@@ -13,13 +13,13 @@ canvas = Canvas("ota")
 # INPUT QUAD
 # Two rows, each a shared tail between one device of either side: AB over BA.
 lower = Row(canvas, 0, 0, WIDTH_N, LENGTH, ["out", "inn", "tail", "inp", "mirror"], ["top", "top"], sd=SD)
-upper = Row(canvas, 0, 13.5, WIDTH_N, LENGTH, ["mirror", "inp", "tail", "inn", "out"], ["bottom", "bottom"], sd=SD)
+upper = Row(canvas, 0, WIDTH_N + 3.5, WIDTH_N, LENGTH, ["mirror", "inp", "tail", "inn", "out"], ["bottom", "bottom"], sd=SD)
 left, right = lower.columns[0][1:], lower.columns[2][1:]
 middle = lower.columns[1][1:]
 
 # Gate tracks between the rows
-inn_track = (11.1, 11.1 + TRACK)
-inp_track = (11.9, 11.9 + TRACK)
+inn_track = (WIDTH_N + 1.1, WIDTH_N + 1.1 + TRACK)
+inp_track = (WIDTH_N + 1.9, WIDTH_N + 1.9 + TRACK)
 canvas.pin("m2", "inn", left[1], inn_track[0], right[0], inn_track[1])
 canvas.pin("m2", "inp", left[1], inp_track[0], right[0], inp_track[1])
 for row, half in ((upper, 0), (lower, 1)):
@@ -46,17 +46,17 @@ canvas.rect("m1", right[0], mirror_track[0], right[1], 0)
 canvas.via(right[0], mirror_track[0], right[1], mirror_track[1], "m1", "m2")
 
 # SUBSTRATE RING
-tap_ring(canvas, -1.0, -2.0, upper.right + 1.0, 24.6, kind="p")
+tap_ring(canvas, -1.0, -2.0, upper.right + 1.0, upper.top + 1.1, kind="p")
 canvas.label("m1", "vss", upper.right / 2, -2.0 - 0.2)
 
 # MIRROR LOAD
-load = Row(canvas, 0, 27.8, WIDTH_P, LENGTH, ["mirror", "mirror", "vdd", "mirror", "out"], ["bottom", "bottom"],
+load = Row(canvas, 0, upper.top + 4.3, WIDTH_P, LENGTH, ["mirror", "mirror", "vdd", "mirror", "out"], ["bottom", "bottom"],
            kind="p", sd=SD)
 pads = [pad for *_, pad in load.gates]
 canvas.rect("m1", left[0], pads[0].bottom, pads[-1].right, pads[0].top)
 canvas.rect("m1", left[0], pads[0].bottom, left[1], load.y)
-ring = tap_ring(canvas, -1.0, 26.35, load.right + 1.0, 36.6, kind="n")
-canvas.rect("m1", middle[0], load.top, middle[1], 36.6)
+ring = tap_ring(canvas, -1.0, upper.top + 2.85, load.right + 1.0, load.top + 0.8, kind="n")
+canvas.rect("m1", middle[0], load.top, middle[1], ring.top)
 canvas.label("m1", "vdd", load.right / 2, ring.top - 0.2)
 
 # DRAIN RISERS

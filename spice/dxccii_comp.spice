@@ -10,12 +10,14 @@ XNCC xn cc_n sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ about 3.5 pF: with the W=32 
 * CASCODE BIAS FILTERS
 * vbnc carries about 150 nV/rtHz from the bias chain, and the Cc nodes pass it on to bp. Each loop takes
 * it through its own 180 kOhm. The cascode gates draw no current, so their bias does not move.
-* Only the xp side has a capacitor, which holds its cascode gates at high frequency for gain margin.
-* On the xn side the gate capacitance alone does the filtering, because a capacitor there costs xn phase
-* margin and supply rejection.
+* The xp side's capacitor holds its cascode gates at high frequency for gain margin.
+* The xn side's holds vbnc_n against the supply: the drains of the xn pair cascodes ride on vdd, and their
+* gate-drain capacitance put about 50 mV/V on a bare vbnc_n at 318 kHz, which cc_n passed through Cc into
+* xn and ZN1 copied into zn1 (sweeps/psrr_paths.md). 5 pF leaves the xn margin where it was.
 XRFP vbnc vbnc_p vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
 XCFP vss vbnc_p vss vss sky130_fd_pr__nfet_01v8 W=10 L=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1 pF
 XRFN vbnc vbnc_n vss sky130_fd_pr__res_high_po_0p35 L=180 $ 180 kOhm
+XCFN vss vbnc_n vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ MOS capacitor, about 5 pF
 
 * WIRE ESTIMATES
 Cw_vbnc_p vbnc_p vss 5f
