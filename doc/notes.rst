@@ -505,3 +505,36 @@ low, and the conveyor's xn load was 1 % light.
 Fix: C1, C2 and R1 are now one cell, ``spice/filter_passives.spice``, which the core and both benches
 instantiate (the benches short its capacitors where they need R1 alone). The ports bench then reads
 r1 = 10,107 Ohm at tt (``signoff sim signoff/lumquad.toml ports --corner tt``).
+
+Supply rejection below 42 dB
+----------------------------
+
+The psrr bench gave 38.4 dB at tt, 37.6 at ss_cold, 38.6 at ff_hot and 37.1 to 38.1 at the crossings.
+``sweeps/psrr_paths.py`` (``make psrr_paths``, record in ``sweeps/psrr_paths.md``) rewrites the bench's
+deck, with the drawn conveyor and OTA extracted, so that each block takes vdd from a source of its own, and
+runs one .ac a block after the same trim search; the complex sum of the paths gives back the whole figure
+within 0.1 %. At tt the OTA's mirror load carried 11.4 mV/V of the whole 12.0 mV/V at bp (-179 deg); the
+conveyor's xp side (loads, output stage and ZP1 copy together) 1.8 mV/V, its xn side 0.9 mV/V, the bias
+mirror 0.6 mV/V, everything else under 0.2 mV/V. A block's groups alone are large and cancel (the mirror
+diode against its output device, an output stage against its copy), since they share one gate reference.
+The OTA's path is its output conductance: the mirror node rides on vdd, so the mirror-side pair devices'
+drain conductance (0.85 uS a side at L=2) and the output device's (0.26 uS) turn vdd into output current
+into xp, which ZP1 copies into y.
+
+Attempts, psrr_db at tt / ss_cold / ff_hot (crossings: ss_cold_rc_low, ff_hot_rc_high, hot, cold):
+
+1. Pair W=20 L=4, mirror unchanged: 41.6 dB at tt (split deck). The LVT pair's gds has a floor near gm/200
+   from L=4 on (0.24 uS a device at 2.4 uA; L=6 and L=12 give the same), so longer pairs gain nothing.
+2. Pair W=20 L=4 and mirror W=16 L=4: 42.9 / 42.0 / 43.1 (crossings 41.7, 41.8, 42.4, 41.5). Mirror L=6
+   added 0.4 dB but raised Q at ss_cold_rc_low to 1.43 through the lower mirror pole, so it was not kept.
+3. As 2, with a 5 pF MOS capacitor on vbnc_n: 43.8 / 42.9 / 44.2 (crossings 42.1, 43.2, 43.2, 42.7),
+   extracted, kept. The xn pair cascodes' drains ride on vdd and put about 50 mV/V on the bare vbnc_n, which
+   cc_n passed into xn and ZN1 into zn1; the xn margin stays at 46.5 deg at ss_cold. The same capacitor on
+   vbnc_p lowers the figure, since the xp side partly cancels the OTA's path, and capacitors on the bias
+   lines (vbn, vbnc, vbn_unit, vbp, vbpc) change nothing.
+
+What remains is the pair's gds floor: the OTA path is 6.4 mV/V alone (43.9 dB). A telescopic OTA (NMOS
+cascodes on the pair drains from vbnc) gave 48 dB at tt and ss_cold in the split deck, but only 43.0 dB at
+the cold crossing, where vbnc (0.93 V) leaves the L=2 pair too little VDS; it needs its own cascode bias and a
+new OTA port, so it was not taken. Resistive or capacitive feed-forward from vdd into y or zn1 cancels the
+path at one corner only (a poly resistor moved the figure from 44 to 56 dB across the corners).
