@@ -535,6 +535,7 @@ Attempts, psrr_db at tt / ss_cold / ff_hot (crossings: ss_cold_rc_low, ff_hot_rc
 
 What remains is the pair's gds floor: the OTA path is 6.4 mV/V alone (43.9 dB). A telescopic OTA (NMOS
 cascodes on the pair drains from vbnc) gave 48 dB at tt and ss_cold in the split deck, but only 43.0 dB at
-the cold crossing, where vbnc (0.93 V) leaves the L=2 pair too little VDS; it needs its own cascode bias and a
-new OTA port, so it was not taken. Resistive or capacitive feed-forward from vdd into y or zn1 cancels the
-path at one corner only (a poly resistor moved the figure from 44 to 56 dB across the corners).
+the cold crossing, where vbnc (0.93 V) leaves the L=2 pair too little VDS; it needs its own cascode bias and
+a new OTA port, so it was not taken. Resistive or capacitive feed-forward from vdd into y or zn1 cancels the
+path at one corner only (a poly resistor sized at tt gave 56 dB there but 44 to 51 dB at the other corners,
+since neither a resistor nor a capacitor tracks the gds).
