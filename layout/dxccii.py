@@ -71,9 +71,10 @@ LOADS = [
     # xp loads ABBAABBAAB
     (16, 2, ["p_d", "p_d", "vdd", "p_d", "p_g", "p_d", "vdd", "p_d", "p_d", "p_d", "vdd", "p_d", "p_g", "p_d",
              "vdd", "p_d", "p_d", "p_d", "vdd", "p_d", "p_g"], True, False),
-    # xn loads ABBAABBA
-    (12, 4, ["n_d", "n_d", "vdd", "n_d", "n_g", "n_d", "vdd", "n_d", "n_d", "n_d", "vdd", "n_d", "n_g", "n_d",
-             "vdd", "n_d", "n_d"], True, False),
+    # xn loads ABBAABBA, then their cascodes in W=16 fingers
+    (12, 4, ["n_ds", "n_d", "vdd", "n_d", "n_gs", "n_d", "vdd", "n_d", "n_ds", "n_d", "vdd", "n_d", "n_gs", "n_d",
+             "vdd", "n_d", "n_ds"], True, False),
+    (16, 1, fingers("n_ds", "vbpc", "n_d", 8) + [BREAK] + fingers("n_gs", "vbpc", "n_g", 8), True, False),
     # output and copy cascodes, OZZO on each side
     (16, 1, ["p_oc", "vbpc", "xp", BREAK, "zp1", "vbpc", "p_zc", "vbpc", "zp1", BREAK, "xp", "vbpc", "p_oc", BREAK,
              "n_oc", "vbpc", "xn", BREAK, "zn1", "vbpc", "n_zc", "vbpc", "zn1", BREAK, "xn", "vbpc", "n_oc"],

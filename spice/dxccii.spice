@@ -47,14 +47,25 @@ XNB1 n_qd y n_tb vss sky130_fd_pr__nfet_01v8_lvt W=32 L=6 ad=9.28 as=9.28 pd=64.
 XNB2 cc_n vcm n_tb vss sky130_fd_pr__nfet_01v8_lvt W=32 L=6 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNC1 n_d vbnc_n n_qd vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ pair cascode
 XNC2 n_g vbnc_n cc_n vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XNL1_0 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side; W/L of 3 keeps the loads' gm, and their share of the offset, low
-XNL1_1 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL1_2 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL1_3 n_d n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_0 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_1 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_2 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XNL2_3 n_g n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_0 n_ds n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units a side; W/L of 3 keeps the loads' gm, and their share of the offset, low
+XNL1_1 n_ds n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_2 n_ds n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL1_3 n_ds n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_0 n_gs n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_1 n_gs n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_2 n_gs n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNL2_3 n_gs n_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The load cascodes raise the xn loop's DC gain. Without them the loads' output resistance held it near 70,
+* and with the output stage's gain of about 0.4 into R1 the xn port showed 100 to 450 Ohm, which took up to
+* 3 % off the current copied into zn1 at ff, 85 C and lowered Q there.
+XNLC1_0 n_d vbpc n_ds vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one a load unit; wide, so the loads keep 35 mV of VSD over saturation at ff, 1.62 V, 85 C
+XNLC1_1 n_d vbpc n_ds vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNLC1_2 n_d vbpc n_ds vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNLC1_3 n_d vbpc n_ds vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNLC2_0 n_g vbpc n_gs vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNLC2_1 n_g vbpc n_gs vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNLC2_2 n_g vbpc n_gs vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNLC2_3 n_g vbpc n_gs vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * XP OUTPUT STAGE AND ZP1 COPY
 * Copy and output are the same devices on the same gate, cascoded from the same vbpc, so both see one VDS.
