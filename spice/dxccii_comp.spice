@@ -5,7 +5,7 @@
 * Each follower's Cc goes from its output to the source of its pair cascode (the grounded-cascode node),
 * which keeps the right-half-plane zero of a plain Miller capacitor out of the loop.
 XPCC xp cc_p sky130_fd_pr__cap_mim_m3_1 W=37 L=37 $ about 2.8 pF: 2.5 pF left 43.7 deg at the cold crossing (ff, 1.62 V, -40 C)
-XNCC xn cc_n sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ about 3.9 pF: 3.5 pF left 45.3 deg at the cold crossing once the xn loads were cascoded
+XNCC xn cc_n sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ about 4.0 pF: with the xn loads cascoded, 3.5 pF left 45.3 deg at the cold crossing and 3.9 pF 45.8 deg
 
 * CASCODE BIAS FILTERS
 * vbnc carries about 150 nV/rtHz from the bias chain, and the Cc nodes pass it on to bp. Each loop takes
