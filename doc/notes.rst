@@ -505,3 +505,161 @@ low, and the conveyor's xn load was 1 % light.
 Fix: C1, C2 and R1 are now one cell, ``spice/filter_passives.spice``, which the core and both benches
 instantiate (the benches short its capacitors where they need R1 alone). The ports bench then reads
 r1 = 10,107 Ohm at tt (``signoff sim signoff/lumquad.toml ports --corner tt``).
+
+Conveyor and OTA share of Q at the crossings
+--------------------------------------------
+
+After the search Q times f0 is set by R1 C1, so we read Q at 318 kHz on the held core (.ac at the codes
+around the one nearest 318 kHz, Q f0 interpolated; it moves by under 0.05 % from one code to the next)
+against 1/(2 pi 318 kHz R1 C1), with R1 and C1 from the ports bench. On 3b842d1, with the drawn conveyor
+and OTA, Q was 1.95 % above that at ss_cold_rc_low, 1.57 % above at the cold crossing, 0.69 % below at the
+hot crossing and 2.63 % below at ff_hot_rc_high.
+
+The model with the short benches' parameters gave +0.63, +0.40, -0.93 and -2.56 %, so it agreed hot and
+read 1.2 to 1.3 % low cold. Two things are missing from it:
+
+- The OTA's output conductance, 0.85 uS at code 10 of ss_cold_rc_low and 1.7 uS at code 70 of
+  ff_hot_rc_high. ``benches/dac.sp`` holds the output at a fixed voltage and cannot see it. The output
+  sits on xp, so its current is copied into y as a negative conductance, which raises Q by 1.2 to 1.4 %.
+- The model's first-order lag on the xn follower takes 1/sqrt(1 + (w delay_n)^2) off a gain_n that is
+  already the measured magnitude, 0.3 % cold and 0.85 % hot.
+
+We therefore split the share on the transistors. Each part was replaced on the held core by controlled
+sources: the OTA by a VCCS of its gm in the circuit, the xn follower and ZN1 copy by 2 vcm - y and a copy
+of the R1 current, and the xp side likewise. Each figure is Q over Q with that part ideal, in percent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, commit
+     - ss_cold_rc_low
+     - cold crossing
+     - hot crossing
+     - ff_hot_rc_high
+   * - OTA, 3b842d1
+     - +2.39
+     - +2.35
+     - +1.61
+     - +1.59
+   * - of which its output conductance
+     - +1.37
+     - +1.39
+     - +1.20
+     - +1.21
+   * - xn follower and copy, 3b842d1
+     - -0.02
+     - -0.21
+     - -1.32
+     - -2.88
+   * - xn follower and copy, a8a464c
+     - +0.58
+     - +0.49
+     - -0.54
+     - -1.54
+   * - both followers and copies, a8a464c
+     - +0.13
+     - +0.19
+     - -2.17
+     - -2.93
+
+The spread came mostly from the xn port's resistance at DC. The ports bench read rx_n from 98 Ohm at
+ss_cold_rc_low to 454 Ohm at ff_hot_rc_high, and the xn follower's gain across R1 was 0.989 and 0.968
+there (1.002 with no load). Its first stage gained only about 70, held back by the output resistance of
+the W=12 L=4 loads and by the xn pairs, which sit at the edge of saturation at ff (VDS 0.14 V against a
+VDS,sat of 0.144 V at 1.62 V, 85 C). The class-A output stage gains about 0.4 into R1.
+
+Attempts, with Q at 318 kHz against R1 C1 at the four crossings in the order above (held core, schematic
+conveyor unless named) and the xn margin at the cold crossing from the stability bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Q against R1 C1 (%)
+     - xn margin (deg)
+   * - none (extracted, 3b842d1)
+     - +1.95, +1.57, -0.69, -2.63
+     - 46.3
+   * - W=16 L=1 cascodes on the xn loads
+     - +2.43, +2.11, +0.08, -1.67
+     - 45.1
+   * - W=32 L=1 cascodes
+     - +2.70, +2.41, +0.38, -1.03
+     - 45.3
+   * - W=32 cascodes, vbnc_n 0.1 V higher from an ideal source
+     - +2.88, +2.24, +0.45, -1.15
+     -
+   * - W=32 cascodes, xn pair cascodes W=240
+     - +3.13, +2.40, +0.46, -1.30
+     -
+   * - W=32 cascodes, xn output and copy devices W=12
+     - +3.32, +3.44, +0.96, -0.97
+     -
+   * - W=32 cascodes, xp Cc 2.5 pF
+     - +2.44, +2.17, +0.13, -1.26
+     - 43.7 (xp)
+   * - W=32 cascodes, xn Cc 3.9 pF (extracted, a8a464c)
+     - +2.54, +2.28, +0.09, -1.31
+     - 45.8
+   * - the same with xn Cc 4.0 pF and R1 9.36 um (extracted, c08b7d0)
+     - +2.15, +1.88, -0.28, -1.62
+     - 46.4
+
+The xn Cc moves all four together (2.9 and 4.2 pF gave +3.06 to -0.63 and +2.31 to -1.45), so it sets the
+margin rather than the spread. The cascodes raise the xn loop's gain and take 1.3 degrees of xn margin at
+the cold crossing, which the 4.0 pF Cc wins back. With R1 at 10.3 kOhm (9.36 um) the whole-circuit
+calibration on c08b7d0 (``signoff sim sweeps/crossings.toml calibration --corner CORNER --samples 0`` and
+``signoff sim signoff/lumquad.toml calibration --corner CORNER``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (ideal)
+     - f0 (kHz)
+     - Q at the locked code
+     - Q at 318 kHz
+   * - ss_cold_rc_low
+     - 10 (10)
+     - 320.52
+     - 1.378
+     - 1.389
+   * - cold crossing
+     - 12 (11)
+     - 324.59
+     - 1.271
+     - 1.297
+   * - hot crossing
+     - 63 (64)
+     - 317.14
+     - 0.766
+     - 0.764
+   * - ff_hot_rc_high
+     - 70 (69)
+     - 319.73
+     - 0.701
+     - 0.705
+   * - tt
+     - 30 (30)
+     - 317.38
+     - 0.983
+     - 0.981
+   * - ss_cold
+     - 39 (40)
+     - 316.29
+     - 0.796
+     - 0.791
+   * - ff_hot
+     - 21 (20)
+     - 320.93
+     - 1.263
+     - 1.274
+
+Q stays inside its row everywhere, but the 1 % margin is not reached at ff_hot_rc_high. The two ends are
+0.8 and 0.7 % inside at 318 kHz. What is left is the OTA (+1.6 to +2.4 %, its output conductance
+included) and the followers' own loss at 85 C (-2.2 to -2.9 % with both ideal), which more xn gain at DC
+(the vbnc_n and pair cascode attempts) did not reduce. R1
+cannot be shortened further: ss_cold_rc_low locks on code 10 at 320.5 kHz, and code 9 (about 314 kHz,
+Q near 1.405) is 0.2 % of f0 from becoming the nearer code. The xn Cc lengthens the firing delay at
+ff_hot_rc_high to 1.28 codes more than the clock delay cell gives (0.40 before), and that crossing
+still locks one code high.
