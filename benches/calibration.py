@@ -58,6 +58,7 @@ ngspice("search", ["filter_core.spice", "cosim.spice"], "\n".join([
     ".options method=gear reltol=1e-4",
     ".control",
     "set num_threads=1",
+    "set numdgt=15",
     "save v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)",
     f"tran 20n {stop:.6g} 0 20n",
     "wrdata search.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)",

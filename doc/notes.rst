@@ -761,3 +761,27 @@ cannot be shortened further: ss_cold_rc_low locks on code 10 at 320.5 kHz, and c
 Q near 1.405) is 0.2 % of f0 from becoming the nearer code. The xn Cc lengthens the firing delay at
 ff_hot_rc_high to 1.28 codes more than the clock delay cell gives (0.40 before), and that crossing
 still locks one code high.
+
+Locks high after the supply and Q changes
+-----------------------------------------
+
+With the OTA of the supply fix (pair W=20 L=4, mirror W=16 L=4) and the xn load cascodes and 4.0 pF xn Cc of
+the Q change together, the whole-circuit calibration locked one to three codes high at every crossing
+(``signoff sim sweeps/crossings.toml calibration --corner CORNER --samples 0`` on the merge at 408487d plus
+the qshare branch, uncommitted): code 72 against 69 at ff_hot_rc_high, where Q fell to 0.696, under its row.
+The clock delay bench showed why. The firing delay had grown by 8 to 11 ns at every corner, from the larger
+xn Cc and from the OTA's own lag, which the W=16 L=4 mirror took to about 10 ns at mid codes, so the cell was
+3.2 codes short at ff_hot_rc_high and 1.4 codes short at the hot crossing.
+
+The same mirror also raised Q at the low codes. On the held core at 318 kHz (probe with the OTA replaced by
+an ideal transconductor, ``build/``, not committed) the OTA added 4.5 % to Q at ss_cold_rc_low and the cold
+crossing but 2.1 % at the two hot crossings, because its mirror pole falls with the tail current and the lag
+raises Q in proportion to Q. The mirror is now W=8 L=3: 2.5 % and 1.4 %, with the supply rejection at
+43.6, 42.5 and 44.2 dB at tt, ss_cold and ff_hot on the schematic OTA (W=8 L=4 gave 44.2, 42.8, 44.9 dB and
+W=8 L=2 gave 42.3 and 41.4 dB at tt and ss_cold). The load row is drawn with columns widened by the
+difference in length, so that they still sit over the pair's columns.
+
+Fix: the clock delay cell's ramp MIM went from 11 to 14 um (about 0.40 pF). With the W=8 L=4 mirror the cell
+less the firing delay was then +0.26 codes at tt, +0.79 at ss_cold, -0.23 at ff_hot, +0.11 at
+ss_cold_rc_low, -0.61 at ff_hot_rc_high, +0.78 at the hot crossing and +0.01 at the cold crossing, where
+it had been -0.27, -0.02, -0.51, -0.02, -2.61, -0.87 and -0.15 with the 11 um MIM.

@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from devices import Canvas, Row, tap_ring  # noqa: E402
 
-WIDTH_N, WIDTH_P, LENGTH = 20, 16, 4
+WIDTH_N, WIDTH_P, LENGTH_N, LENGTH_P = 20, 8, 4, 3
 SD = 0.6
 TRACK = 0.5
 
@@ -12,8 +12,8 @@ canvas = Canvas("ota")
 
 # INPUT QUAD
 # Two rows, each a shared tail between one device of either side: AB over BA.
-lower = Row(canvas, 0, 0, WIDTH_N, LENGTH, ["out", "inn", "tail", "inp", "mirror"], ["top", "top"], sd=SD)
-upper = Row(canvas, 0, WIDTH_N + 3.5, WIDTH_N, LENGTH, ["mirror", "inp", "tail", "inn", "out"], ["bottom", "bottom"], sd=SD)
+lower = Row(canvas, 0, 0, WIDTH_N, LENGTH_N, ["out", "inn", "tail", "inp", "mirror"], ["top", "top"], sd=SD)
+upper = Row(canvas, 0, WIDTH_N + 3.5, WIDTH_N, LENGTH_N, ["mirror", "inp", "tail", "inn", "out"], ["bottom", "bottom"], sd=SD)
 left, right = lower.columns[0][1:], lower.columns[2][1:]
 middle = lower.columns[1][1:]
 
@@ -50,8 +50,9 @@ tap_ring(canvas, -1.0, -2.0, upper.right + 1.0, upper.top + 1.1, kind="p")
 canvas.label("m1", "vss", upper.right / 2, -2.0 - 0.2)
 
 # MIRROR LOAD
-load = Row(canvas, 0, upper.top + 4.3, WIDTH_P, LENGTH, ["mirror", "mirror", "vdd", "mirror", "out"], ["bottom", "bottom"],
-           kind="p", sd=SD)
+# The load's columns are widened by the difference in length, so that they sit over the pair's columns.
+load = Row(canvas, 0, upper.top + 4.3, WIDTH_P, LENGTH_P, ["mirror", "mirror", "vdd", "mirror", "out"], ["bottom", "bottom"],
+           kind="p", sd=SD + LENGTH_N - LENGTH_P)
 pads = [pad for *_, pad in load.gates]
 canvas.rect("m1", left[0], pads[0].bottom, pads[-1].right, pads[0].top)
 canvas.rect("m1", left[0], pads[0].bottom, left[1], load.y)

@@ -45,7 +45,7 @@ xsense1 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=
 xsense2 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsense3 sense ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xramp_cap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate only
-xramp_mim ramp vdd sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ about 0.25 pF
+xramp_mim ramp vdd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ about 0.40 pF
 xsense_load sense vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn unit, 5 uA
 
 * OUTPUT

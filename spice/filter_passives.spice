@@ -13,8 +13,8 @@ xc1d zn1 v3 sky130_fd_pr__cap_mim_m3_1 W=79 L=79
 
 * R1
 * 10.3 kOhm at typical (0.96 kOhm of heads plus 0.995 kOhm/um of 0.35 um body), 3 % above 10 kOhm. After
-* the search Q follows R1 C1, and the OTA and conveyor add about 2 % to it at the low-R low-C end and take
-* 1.6 % off at the high end, so this length centres Q in its row between those ends. The benches that need
+* the search Q follows R1 C1, and the OTA and conveyor raise it at the low-R low-C end more than at the
+* high end, so this length centres the locked Q between the crossings at those ends. The benches that need
 * R1 alone take this cell, so its length is written only here.
-xr1 xn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.36
+xr1 xn v2 vss sky130_fd_pr__res_high_po_0p35 L=9.35
 .ends filter_passives

@@ -12,6 +12,6 @@ Xin_n1 out inn tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 
 Xin_n2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * MIRROR LOAD
-Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4 for matching; L=4 halves the output gds, mirror pole near 8 MHz (estimated)
-Xload_out out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=3 keeps the output gds low; W=16 L=4 lagged 4 times more at low codes and raised Q there
+Xload_out out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ota

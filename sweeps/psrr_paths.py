@@ -1,22 +1,5 @@
-"""Splits the psrr bench's supply rejection into the paths of each block. Outside CI: `make psrr_paths`.
-
-For each corner it first runs the psrr bench through `signoff sim` (so the conveyor and the OTA are the
-extracted cells that sign-off simulates, and the trim search lands where it does there), then rewrites that
-run's deck so that every element tied to vdd takes the supply of its group from a source of its own, all at
-the same DC voltage. After the same trim search, one .ac run a group gives that group's AC 1 with every other
-group at AC 0, and v(bp) at 318 kHz is that group's contribution. The run with every group at AC 1 is the
-whole figure, and the complex sum of the contributions must give it back.
-
-Groups: the bench's reference (iref's 10 MOhm), the bias mirror's lines (vbp diode, vbpc diode, vbnc
-source, DAC unit line, replica switch gates), the OTA's mirror diode and output device, the conveyor's xp and
-xn follower loads, output stages (with their cascodes' wells), Z copies (with their cascodes' wells), well
-dummies and wiring, the comparator, the clock delay cell, the reset clamps' wells and the latch release.
-
-    python3 sweeps/psrr_paths.py [--config signoff/lumquad.toml] [--schematic] [--record FILE [--append]] CORNER ...
-
-Decks and logs go to build/psrr_paths/CORNER/ (base: the signoff run; split: the rewritten deck); the table
-is printed and, with --record FILE, written there.
-"""
+"""Splits the psrr bench's supply rejection into the paths of each block, each block's vdd alone at AC 1
+after the bench's own trim search, and writes sweeps/psrr_paths.md."""
 
 import argparse
 import cmath
