@@ -188,3 +188,81 @@ The numbers below follow that review; the second review's case 1 closes the tabl
        sample locks, f0 from 313.4 to 322.1 kHz.
      - ``sweeps/mismatch.md`` at the hot crossing (8 samples, transistors); ``sweeps/model_mc.md`` (30
        samples at each crossing, model)
+
+Review of release 1
+-------------------
+
+The signed-off release 1 (08d8164) was reviewed from a clean-clone CI run, from whole-circuit calibrations
+with the clock and the tone changed, and from the README's commands on a fresh clone; a later review read
+the release 2 plan against it. The findings keep that review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - ff_hot locked two codes above its ideal code and the linear model did not, 2.90 % apart against 3 %.
+     - degrades margin
+     - The model's OTA compresses as a tanh whose input range follows the tail current over gm, read by the
+       dac bench at the tone's swing. The logic testbench's range cases scale the tail currents with gm.
+     - ``model_agreement_margin`` (at most 1.5 %) at the three corners
+   * - 27
+     - A clock duty of 49 % or edges 10 ns late moved the lock by two and one codes, and the datasheet gave
+       no clock tolerance.
+     - open to the integrator
+     - None in the circuit. The calibration bench takes the duty and an edge shift from the corner, and the
+       datasheet gives the window in which the lock stays within one code.
+     - ``make clock_tolerance`` (``sweeps/clock_tolerance.md``)
+   * - 28, 33
+     - After the search Q follows R1 C1, and Q was 1.392 and 0.706 at the two ends of the crossings, held
+       inside its row by a lock one code high.
+     - can block Q at a crossing
+     - The xn loads are cascoded (the xn port's resistance had reached 454 Ohm at ff, 85 C), the OTA mirror
+       is W=8 L=3 so that its lag no longer raises Q at the low codes, and R1 is centred from one place. Q
+       stays inside its row at every crossing, but not 1 % inside at ss_cold_rc_low and ff_hot_rc_high (see
+       the notes).
+     - ``q`` and ``q_margin`` at the three corners; ``sweeps/crossings.md``; ``sweeps/mismatch.md`` at
+       ss_cold_rc_low and ff_hot_rc_high
+   * - 29
+     - Supply rejection was 37.1 to 38.6 dB, under the 40 dB stretch row everywhere.
+     - degrades margin
+     - ``sweeps/psrr_paths.py`` split it by block. The OTA's output conductance carried most of it, so its
+       pair went to L=4 and its mirror to L=3, and vbnc_n took a 5 pF MOS capacitor.
+     - ``psrr_margin`` (at least 42 dB) at the three corners; ``sweeps/psrr_paths.md``;
+       ``sweeps/crossings.md``
+   * - 30
+     - ``make calibrate`` stopped on a fresh clone for want of the layouts and the model.
+     - blocks the README's main command
+     - The target builds the layouts and the model first, as do the sweeps.
+     - every command of the README run once on a fresh clone
+   * - 31
+     - R1's length was typed in the core and in two benches, and a resize missed the benches.
+     - degrades margin
+     - C1, C2 and R1 are one cell, ``spice/filter_passives.spice``, which the core and the benches take.
+     - ports bench: r1 against the core's R1
+   * - 32
+     - Source degeneration with a fixed resistor caps Gm below what ss_cold and the hot crossing need.
+     - would block f0
+     - Not used. The OTA stays a plain pair, and the model carries its compression.
+     - ``model_agreement_margin``; ``f0`` at the three corners
+   * - 34
+     - The macro's configuration cannot see the macro through the held core, and LVS refuses the core's
+       estimated wire capacitors.
+     - blocks the macro's sign-off
+     - Not yet covered: the leaves other than the conveyor and the OTA, and the macro, are not drawn yet.
+     - none yet
+   * - 35
+     - The search assumes a monotonic DAC, and the midscale step had about 0.5 LSB sigma.
+     - can block f0 on a sample
+     - The DAC's unit cells are W=0.84 L=8, four times the area at the same W/L.
+     - ``dac_midscale_dnl`` (above -0.9 LSB on every one of 30 samples) at the three corners
+   * - 36
+     - CI took 1701 to 2112 s against the 30-minute aim.
+     - degrades the aim
+     - New rows use benches that CI already runs, and the sweeps are make targets.
+     - the CI time in the README

@@ -785,3 +785,11 @@ Fix: the clock delay cell's ramp MIM went from 11 to 14 um (about 0.40 pF). With
 less the firing delay was then +0.26 codes at tt, +0.79 at ss_cold, -0.23 at ff_hot, +0.11 at
 ss_cold_rc_low, -0.61 at ff_hot_rc_high, +0.78 at the hot crossing and +0.01 at the cold crossing, where
 it had been -0.27, -0.02, -0.51, -0.02, -2.61, -0.87 and -0.15 with the 11 um MIM.
+
+Calibration trace at ten digits
+-------------------------------
+
+The whole-circuit calibration at ss_cold_rc_low with R1 at 9.32 um (a tree before 173f10e) stopped with
+"time must increase". The search deck wrote its trace with the ten digits that the sign-off start-up file
+sets, and two time points near 69.18 us printed equal. The deck now sets ``numdgt=15``, as the model's
+decks already did, and the same run then locked at code 9 (its ideal code) in 48 cycles.
