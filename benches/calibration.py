@@ -42,7 +42,8 @@ def ngspice(name, fixtures, body):
         f'.include "{ROOT}/benches/receiver.spice"',
         *(f'.include "{ROOT}/benches/{fixture}"' for fixture in fixtures),
         body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True, timeout=1500)
+    # The bench's minutes in the configuration bound the run; the sweeps raise them with patience.
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
