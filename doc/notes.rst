@@ -793,3 +793,15 @@ The whole-circuit calibration at ss_cold_rc_low with R1 at 9.32 um (a tree befor
 "time must increase". The search deck wrote its trace with the ten digits that the sign-off start-up file
 sets, and two time points near 69.18 us printed equal. The deck now sets ``numdgt=15``, as the model's
 decks already did, and the same run then locked at code 9 (its ideal code) in 48 cycles.
+
+Sweeps cut off at 20 minutes
+----------------------------
+
+The first clock tolerance and mismatch sweeps on 1795caa ran thirteen whole-circuit calibrations at once
+(``make clock_tolerance`` with three jobs beside ``sweeps/mismatch.py 8 1``) and every run was stopped at the
+calibration bench's 20 minutes with an empty log, so the records came out with no figure at all. Alone or
+four at a time a calibration ends well inside that time.
+
+Fix: the sweep configurations set ``patience = 3``, which triples every time-out of ``signoff sim`` for
+them, and the calibration deck no longer kills ngspice after 25 minutes of its own, since the bench's minutes
+already bound it. CI keeps the 20 minutes.
