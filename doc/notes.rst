@@ -799,9 +799,8 @@ Sweeps cut off at 20 minutes
 
 The first clock tolerance and mismatch sweeps on 1795caa ran eight whole-circuit calibrations at once
 (``make clock_tolerance`` with three jobs beside ``sweeps/mismatch.py 8 1``), and every run was stopped at the
-calibration bench's 20 minutes with an empty log, so no run gave a figure. Four at a
-Four at a
-time (``make crossings``) every calibration had ended inside that time.
+calibration bench's 20 minutes with an empty log, so no run gave a figure.
+Four at a time (``make crossings``) every calibration had ended inside that time.
 
 Fix: the sweep configurations set ``patience = 3``, which triples every time-out of ``signoff sim`` for
 them, and the calibration deck no longer kills ngspice after 25 minutes of its own, since the bench's minutes
