@@ -51,9 +51,9 @@ def main():
     jobs = numbers[1] if len(numbers) > 1 else 2
     commit = commit_of(ROOT / "build" / "mismatch")
     lines = ["# Calibration on mismatch samples", "",
-             f"Written by sweeps/mismatch.py (`make mismatch`) from commit {commit}: samples 1 to {samples} at each",
-             "corner, with the offsets of the same samples. The comparator sees bp - bpn less its own offset, so a",
-             "pass is pushed by bpxn - vos_cmp.", "",
+             f"Written by `python3 sweeps/mismatch.py {' '.join(sys.argv[1:])}` (`make mismatch` runs 8 samples) from",
+             f"the runs of commit {commit}: samples 1 to {samples} at each corner, with the offsets of the same samples.",
+             "The comparator sees bp - bpn less its own offset, so a pass is pushed by bpxn - vos_cmp.", "",
              "| corner | sample | bpxn mV | vos_cmp mV | push mV | code | ideal | f0 kHz | Q | cycles | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     def corner_runs(corner):
