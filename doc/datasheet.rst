@@ -19,7 +19,8 @@ filter gives
 - Q = sqrt(C2 / (gm C1 R1)) = 1.
 
 Once gm is trimmed for f0, Q becomes 1 / (2 pi f0 R1 C1), so the spread of R1 and C1 sets Q. R1 is drawn
-at 10.1 kOhm, 1 % high, which centres Q between the ends of that spread (Q of 0.99 at tt). The output
+at 10.3 kOhm, 3 % high. The OTA and the conveyor raise Q more at the low-R, low-C end of that spread than at
+the high end, and this length centres the locked Q between the two ends (Q of @QTT@ at tt). The output
 follows V(bp) (s^2 C1 C2 R1 / gm + s C1 R1 + 1) = V1 s^2 C1 C2 R1 / gm - V2 + V3 s C1 R1. For the
 band-pass response v3 takes the signal, v1 is tied to vss and v2 to vcm, so no switch sits in the signal
 path. Only this excitation is verified in this release. bpn carries the inverted band-pass response.
@@ -145,8 +146,8 @@ Operating conditions
      - 318 kHz, 40 mVpp around vcm
      - driven through 100 Ohm in the testbenches
    * - reference clock clk
-     - 318 kHz, 50 % duty
-     - rising edges on the tone's rising zero crossings, 1 ns edges
+     - 318 kHz, 49 to 51 % duty
+     - rising edges on the tone's rising zero crossings within 10 ns, 1 ns edges
    * - load on bp and bpn
      - 0.5 pF each
      - as in the testbenches
@@ -176,6 +177,38 @@ The tone must be on v3 and the clock running before reset is released. The searc
 A pass that ends at an end code is combined as it stands, so a part with a large offset still locks in 48
 cycles with a bounded error. Only passes that end at opposite end codes (no tone) restore the reset code and
 search again. The trace at tt is shown in the code trace figure below.
+
+Clock timing
+~~~~~~~~~~~~
+
+The first pass decides on the clock's rising edges and the second on its falling ones, so an error in the
+duty moves only the second pass, and an offset of both edges against the tone moves both. One code is
+about 9 ns of decision time at tt. The whole-circuit calibration at tt (``make clock_tolerance``, record in
+``sweeps/clock_tolerance.md``, runs of 77a1e5a) locks within one code of its ideal code over the window
+below, and on its ideal code from 49.75 to 50.25 % duty and with edges up to 5 ns late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Clock error
+     - Range run
+     - Locked code (ideal 30)
+     - f0 (kHz)
+   * - duty
+     - 49 to 51 %
+     - 31 to 29
+     - 320.3 to 314.1
+   * - both edges early
+     - 2 to 10 ns
+     - 31
+     - 320.3
+   * - both edges late
+     - 2 to 10 ns
+     - 30 to 29
+     - 317.2 to 314.1
+
+A wider window has not been run, and the integrator must keep the clock inside this one.
 
 The search logic is ``lumquad_cal`` in ``rtl/lumquad_cal.sv``, with the parameters RESET_CODE = 30 and
 BASE_CURRENT = 12.
@@ -225,6 +258,10 @@ itself. The port equations are those of the filter with finite gains, lags and p
   output stages' own Cc, whose current the copies carry although no outside node sees it.
 - gm = gm_ref exp(k x + c x^2) with x = ln(I_tail / i_ref), where I_tail is the base current plus the
   current of each bit that is set, and the OTA current lags by delay_gm.
+- The OTA's output current is I_lim tanh(gm V(y, zn1) / I_lim) with I_lim = linear_range I_tail, so a pair's
+  compression under the tone's swing at f0 is in the model while its small-signal gm is unchanged. The dac
+  bench reads gm at codes 10, 22, 40 and 66 once small-signal and once at the swing, and linear_range is
+  taken at the tail current that puts f0 at 318 kHz.
 - gz and cz load y and zn1 to vcm (the Z outputs, the OTA inputs, the conveyor's y input and wiring).
 
 The model bench reads every parameter at the corner of the run from short transistor benches on the same
@@ -304,10 +341,6 @@ against the transistors' 30, 38 and 22, which gives 1.08 %, 0.05 % and 2.90 %. A
 lock two codes above their ideal code (20), where the model lands, so the agreement there, within 0.1 % of
 its 3 % row, is set by the transistors' own code error. The transistor OTA compresses under the tone and
 the model's OTA is linear (see the notes).
-
-Note that ``benches/ports.sp`` and ``benches/conveyor.sp`` still draw their own R1 with the 9.09 um body of
-the earlier design, while the core's R1 is 9.19 um (10.1 kOhm at tt). The R1 in the table, and so the
-model's r1, is therefore about 1 % low. They have not been updated in this release.
 
 Search logic implementation
 ---------------------------

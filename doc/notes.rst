@@ -805,3 +805,31 @@ Four at a time (``make crossings``) every calibration had ended inside that time
 Fix: the sweep configurations set ``patience = 3``, which triples every time-out of ``signoff sim`` for
 them, and the calibration deck no longer kills ngspice after 25 minutes of its own, since the bench's minutes
 already bound it. CI keeps the 20 minutes.
+
+Q and the lock at the crossings on the final circuit
+----------------------------------------------------
+
+The crossing record of 1795caa (``make crossings``, ``sweeps/crossings.md``) keeps Q inside its row at every
+crossing, but 1 % inside it at only two of the four: 1.3959 at ss_cold_rc_low (code 9, its ideal code,
+315.5 kHz) and 0.7006 at ff_hot_rc_high (code 71 against 70, 319.6 kHz), which are 0.29 % and 0.09 % inside.
+At 318 kHz the two ends are 1.967 to 1 apart, while 1 % inside both needs 1.960. The kit's R1 C1 spread
+takes 1.90 of that, and the steps of about 2 % at the low codes move the locked f0, and Q with it, by up to
+1 % either way, so the margin cannot hold at both ends with this DAC. Three attempts are recorded above
+(the xn load cascodes with R1 at 9.36 um, the mirror at W=8 L=4, the mirror at W=8 L=3 with R1 at 9.35 um).
+
+The hot crossing locks at 62 against 64, a code error of 2, inside the plan's budget of 2 away from tt but
+outside the code-error row's 1, which applies at tt. The clock delay cell is 0.78 codes long there
+(it was 0.87 short with the 11 um MIM), since the 14 um ramp MIM that brought ff_hot_rc_high back to one code
+lengthens it at every corner.
+
+The whole-circuit mismatch record (``sweeps/mismatch.md``, runs of 77a1e5a, samples 1 to 3) misses four of
+fifteen samples, all at the two ends of Q. Q is 1.405 and 1.425 on samples 2 and 3 of ss_cold_rc_low and
+0.689 on sample 1 of ff_hot_rc_high. Q f0 moves by -2.3 to +3.9 % from sample to sample there, against
++-1 % for the margin, so the samples spread Q more than R1's centring can absorb. We have not split this
+spread by device. R1 is a single res_high_po_0p35 body of 9.35 um, whose area is small against the MIM
+array, and is the first candidate. Sample 2 of ff_hot_rc_high locks at 76 against 73, a code error of 3
+(f0 322.4 kHz, 1.4 % high). Its offsets push the passes by only 1.25 mV, less than on sample 3, which locks
+on its ideal code, and the cause has not been found. The sweep stopped after sample 3 to leave the machine
+to the final CI run, and samples 4 to 8 were not run.
+
+The clock tolerance record is in ``sweeps/clock_tolerance.md`` and the datasheet gives the window.

@@ -1,34 +1,25 @@
 # Calibration on mismatch samples
 
-Written by sweeps/mismatch.py (`make mismatch`) from commit cac13d8: samples 1 to 8 at each
-corner, with the offsets of the same samples. The comparator sees bp - bpn less its own offset, so a
-pass is pushed by bpxn - vos_cmp.
+Written by `python3 sweeps/mismatch.py 3 --report` (`make mismatch` runs 8 samples) from
+the runs of commit 77a1e5a: samples 1 to 3 at each corner, with the offsets of the same samples.
+The comparator sees bp - bpn less its own offset, so a pass is pushed by bpxn - vos_cmp.
 
 | corner | sample | bpxn mV | vos_cmp mV | push mV | code | ideal | f0 kHz | Q | cycles | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | -0.36 | 1.24 | -1.61 | 30 | 31 | 316.2127 | 0.9992 | 48 | locked within 1 code |
-| tt | 2 | -1.08 | 1.28 | -2.36 | 33 | 33 | 319.3836 | 0.9872 | 48 | locked within 1 code |
-| tt | 3 | 2.46 | 2.71 | -0.25 | 31 | 31 | 317.6237 | 0.9779 | 48 | locked within 1 code |
-| tt | 4 | -0.91 | 0.67 | -1.57 | 30 | 31 | 316.3180 | 1.0091 | 48 | locked within 1 code |
-| tt | 5 | -0.80 | 0.46 | -1.26 | 28 | 29 | 315.7611 | 1.0086 | 48 | locked within 1 code |
-| tt | 6 | -0.60 | 0.58 | -1.18 | 30 | 31 | 314.3482 | 0.9928 | 48 | locked within 1 code |
-| tt | 7 | 0.13 | 0.29 | -0.16 | 29 | 29 | 318.7104 | 0.9800 | 48 | locked within 1 code |
-| tt | 8 | 0.96 | -0.20 | 1.15 | 27 | 27 | 318.2091 | 1.0272 | 48 | locked within 1 code |
-| hot_crossing | 1 | -0.37 | 1.31 | -1.68 | 64 | 64 | 317.3632 | 0.7741 | 48 | locked within 1 code |
-| hot_crossing | 2 | -1.19 | 1.37 | -2.56 | 67 | 68 | 315.9906 | 0.7763 | 48 | locked within 1 code |
-| hot_crossing | 3 | 2.36 | 2.82 | -0.47 | 65 | 65 | 317.6453 | 0.7617 | 48 | locked within 1 code |
-| hot_crossing | 4 | -0.99 | 0.60 | -1.60 | 63 | 64 | 315.8798 | 0.7858 | 48 | locked within 1 code |
-| hot_crossing | 5 | -0.96 | 0.42 | -1.39 | 59 | 60 | 316.2571 | 0.7842 | 48 | locked within 1 code |
-| hot_crossing | 6 | -0.61 | 0.59 | -1.21 | 65 | 66 | 316.3822 | 0.7677 | 48 | locked within 1 code |
-| hot_crossing | 7 | 0.08 | 0.28 | -0.20 | 61 | 61 | 317.1723 | 0.7671 | 48 | locked within 1 code |
-| hot_crossing | 8 | 1.10 | -0.24 | 1.34 | 57 | 57 | 317.2793 | 0.8003 | 48 | locked within 1 code |
-| cold_crossing | 1 | -0.33 | 1.18 | -1.51 | 11 | 11 | 318.4027 | 1.3171 | 48 | locked within 1 code |
-| cold_crossing | 2 | -0.76 | 1.26 | -2.02 | 13 | 13 | 319.8629 | 1.3036 | 48 | locked within 1 code |
-| cold_crossing | 3 | 2.58 | 2.58 | 0.00 | 12 | 11 | 321.3927 | 1.2776 | 48 | locked within 1 code |
-| cold_crossing | 4 | -0.75 | 0.66 | -1.41 | 12 | 11 | 322.3571 | 1.3089 | 48 | locked within 1 code |
-| cold_crossing | 5 | -0.55 | 0.48 | -1.04 | 11 | 10 | 323.5869 | 1.2995 | 48 | locked within 1 code |
-| cold_crossing | 6 | -0.61 | 0.53 | -1.15 | 12 | 11 | 324.1483 | 1.2721 | 48 | locked within 1 code |
-| cold_crossing | 7 | 0.51 | 0.23 | 0.28 | 10 | 10 | 317.3886 | 1.2998 | 48 | locked within 1 code |
-| cold_crossing | 8 | 0.74 | -0.26 | 1.01 | 10 | 10 | 320.7938 | 1.3503 | 48 | locked within 1 code |
+| tt | 1 | 0.60 | 1.24 | -0.64 | 30 | 30 | 316.8644 | 0.9617 | 48 | locked within 1 code, Q inside its row |
+| tt | 2 | 2.05 | 1.28 | 0.76 | 32 | 32 | 319.3987 | 0.9997 | 48 | locked within 1 code, Q inside its row |
+| tt | 3 | -1.40 | 2.71 | -4.10 | 28 | 28 | 317.4900 | 1.0143 | 48 | locked within 1 code, Q inside its row |
+| hot_crossing | 1 | 0.47 | 1.31 | -0.84 | 63 | 64 | 315.6586 | 0.7531 | 48 | locked within 1 code, Q inside its row |
+| hot_crossing | 2 | 1.97 | 1.37 | 0.60 | 67 | 67 | 318.3630 | 0.7763 | 48 | locked within 1 code, Q inside its row |
+| hot_crossing | 3 | -1.55 | 2.82 | -4.37 | 59 | 59 | 317.1617 | 0.7917 | 48 | locked within 1 code, Q inside its row |
+| cold_crossing | 1 | 0.84 | 1.18 | -0.33 | 11 | 11 | 320.4073 | 1.2549 | 48 | locked within 1 code, Q inside its row |
+| cold_crossing | 2 | 2.35 | 1.26 | 1.10 | 12 | 11 | 324.4887 | 1.3186 | 48 | locked within 1 code, Q inside its row |
+| cold_crossing | 3 | -1.03 | 2.58 | -3.61 | 11 | 10 | 323.9300 | 1.3088 | 48 | locked within 1 code, Q inside its row |
+| ss_cold_rc_low | 1 | 0.44 | 1.06 | -0.61 | 10 | 9 | 322.7550 | 1.3326 | 48 | locked within 1 code, Q inside its row |
+| ss_cold_rc_low | 2 | 1.90 | 1.10 | 0.80 | 10 | 9 | 321.3789 | 1.4049 | 48 | MISSED: Q |
+| ss_cold_rc_low | 3 | -1.58 | 2.40 | -3.98 | 9 | 9 | 320.9601 | 1.4253 | 48 | MISSED: Q |
+| ff_hot_rc_high | 1 | 1.12 | 1.32 | -0.21 | 71 | 70 | 318.8553 | 0.6894 | 48 | MISSED: Q |
+| ff_hot_rc_high | 2 | 2.67 | 1.42 | 1.25 | 76 | 73 | 322.3926 | 0.7144 | 48 | MISSED: code |
+| ff_hot_rc_high | 3 | -0.80 | 2.92 | -3.72 | 66 | 66 | 318.0061 | 0.7247 | 48 | locked within 1 code, Q inside its row |
 
-Samples missed: 0.
+Samples missed: 4.

@@ -1,376 +1,376 @@
 # Supply rejection by path
 
-Written by sweeps/psrr_paths.py (`make psrr_paths`) from commit bf67b41, config signoff/lumquad.toml, conveyor and OTA extracted. Each path is v(bp) at 318 kHz for 1 V AC on that group's vdd alone, at the psrr bench's trimmed code.
+Written by sweeps/psrr_paths.py (`make psrr_paths`) from commit 4ebb7a5, config signoff/lumquad.toml, conveyor and OTA extracted. Each path is v(bp) at 318 kHz for 1 V AC on that group's vdd alone, at the psrr bench's trimmed code.
 
 ### tt
 
-psrr bench 43.79 dB; split deck, every group at AC 1: 43.79 dB; complex sum of the paths: 43.79 dB (sum against whole: 0.019 %).
+psrr bench 43.51 dB; split deck, every group at AC 1: 43.51 dB; complex sum of the paths: 43.52 dB (sum against whole: 0.026 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp output stage + ZP1 copy | 9.182 | 6.1 | 40.7 | -139.6 % |
-| conveyor xp follower loads | 8.306 | -164.3 | 41.6 | +128.5 % |
-| conveyor xn follower loads | 6.600 | 111.7 | 43.6 | +9.0 % |
-| OTA mirror load | 6.381 | -172.0 | 43.9 | +97.6 % |
-| conveyor xn output stage + ZN1 copy | 6.341 | -71.2 | 44.0 | -3.7 % |
-| bias mirror | 0.598 | 162.7 | 64.5 | +7.7 % |
-| comparator | 0.111 | -135.8 | 79.1 | +1.5 % |
-| latch release | 0.072 | 95.0 | 82.9 | -0.2 % |
-| bench iref 10 MOhm | 0.025 | 10.7 | 92.2 | -0.4 % |
-| reset clamps | 0.024 | 44.8 | 92.3 | -0.3 % |
-| clock delay cell | 0.001 | 101.5 | 117.1 | -0.0 % |
-| conveyor dummies and wiring | 0.001 | 132.6 | 119.8 | +0.0 % |
-| whole | 6.465 | -163.4 | 43.79 | |
+| conveyor xp output stage + ZP1 copy | 9.195 | 6.3 | 40.7 | -136.3 % |
+| conveyor xp follower loads | 8.427 | -164.8 | 41.5 | +126.3 % |
+| OTA mirror load | 6.522 | -172.7 | 43.7 | +96.9 % |
+| conveyor xn follower loads | 6.186 | 142.6 | 44.2 | +56.8 % |
+| conveyor xn output stage + ZN1 copy | 3.420 | -42.9 | 49.3 | -27.3 % |
+| bias mirror | 1.836 | -37.4 | 54.7 | -16.8 % |
+| comparator | 0.110 | -136.5 | 79.2 | +1.4 % |
+| latch release | 0.066 | 100.6 | 83.6 | -0.1 % |
+| bench iref 10 MOhm | 0.033 | -7.9 | 89.7 | -0.5 % |
+| reset clamps | 0.024 | 44.5 | 92.4 | -0.3 % |
+| conveyor dummies and wiring | 0.007 | 21.8 | 102.9 | -0.1 % |
+| clock delay cell | 0.002 | 82.9 | 114.6 | -0.0 % |
+| whole | 6.673 | -165.2 | 43.51 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 1.713 | -48.5 | 55.3 | -11.2 % |
-| everything but the OTA | 0.966 | -82.8 | 60.3 | +2.4 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.418 | 162.0 | 67.6 | +5.3 % |
+| conveyor xn side, loads + stage + ZN1 copy | 2.801 | 149.3 | 51.1 | +29.4 % |
+| conveyor xp side, loads + stage + ZP1 copy | 1.571 | -50.1 | 56.1 | -10.0 % |
+| everything but the OTA | 0.886 | -88.6 | 61.1 | +3.1 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 1065.913 | -0.8 | -0.6 | -15728.9 % |
-| dx_out_xp | 1056.799 | 179.1 | -0.5 | +15589.3 % |
-| ota_out_device | 419.157 | 178.0 | 7.6 | +6145.3 % |
-| ota_mirror_diode | 412.871 | -2.1 | 7.7 | -6047.1 % |
-| dx_copy_zn1 | 410.055 | -92.8 | 7.7 | +2107.9 % |
-| dx_out_xn | 404.164 | 86.9 | 7.9 | -2111.6 % |
-| bias_vbp | 29.425 | 5.0 | 30.6 | -445.8 % |
-| bias_vbnc_source | 28.217 | -156.6 | 31.0 | +433.4 % |
-| bias_unit_line | 9.186 | 111.6 | 40.7 | +12.3 % |
-| dx_load_xp | 8.306 | -164.3 | 41.6 | +128.5 % |
-| dx_load_xn | 6.600 | 111.7 | 43.6 | +9.0 % |
-| bias_vbpc | 0.666 | 153.3 | 63.5 | +7.5 % |
-| ota_wiring_mirror | 0.166 | 87.2 | 75.6 | -0.9 % |
-| comparator | 0.111 | -135.8 | 79.1 | +1.5 % |
-| latch_release | 0.072 | 95.0 | 82.9 | -0.2 % |
-| ota_wiring_out | 0.042 | -90.9 | 87.6 | +0.2 % |
-| bench_reference | 0.025 | 10.7 | 92.2 | -0.4 % |
-| reset_clamps | 0.024 | 44.8 | 92.3 | -0.3 % |
-| bias_replica_gates | 0.013 | -155.3 | 97.9 | +0.2 % |
-| clock_delay | 0.001 | 101.5 | 117.1 | -0.0 % |
-| dx_other | 0.001 | 132.6 | 119.8 | +0.0 % |
-| ota_other | 0.001 | 45.4 | 125.9 | -0.0 % |
+| dx_copy_zp1 | 1046.866 | -1.2 | -0.4 | -15079.2 % |
+| dx_out_xp | 1037.750 | 178.7 | -0.3 | +14943.0 % |
+| dx_copy_zn1 | 403.954 | -92.7 | 7.9 | +1823.2 % |
+| dx_out_xn | 401.754 | 86.9 | 7.9 | -1850.6 % |
+| ota_out_device | 362.436 | 178.3 | 8.8 | +5206.6 % |
+| ota_mirror_diode | 355.993 | -1.9 | 9.0 | -5109.4 % |
+| bias_vbp | 27.223 | 10.5 | 31.3 | -406.8 % |
+| bias_vbnc_source | 26.368 | -163.8 | 31.6 | +395.0 % |
+| dx_load_xp | 8.427 | -164.8 | 41.5 | +126.3 % |
+| dx_load_xn | 6.186 | 142.6 | 44.2 | +56.8 % |
+| bias_unit_line | 2.738 | 120.8 | 51.3 | +11.3 % |
+| bias_vbpc | 1.750 | -36.3 | 55.1 | -16.5 % |
+| ota_wiring_mirror | 0.111 | 87.8 | 79.1 | -0.5 % |
+| comparator | 0.110 | -136.5 | 79.2 | +1.4 % |
+| latch_release | 0.066 | 100.6 | 83.6 | -0.1 % |
+| bench_reference | 0.033 | -7.9 | 89.7 | -0.5 % |
+| ota_wiring_out | 0.028 | -91.2 | 90.9 | +0.1 % |
+| reset_clamps | 0.024 | 44.5 | 92.4 | -0.3 % |
+| dx_other | 0.007 | 21.8 | 102.9 | -0.1 % |
+| bias_replica_gates | 0.004 | -147.0 | 108.7 | +0.1 % |
+| clock_delay | 0.002 | 82.9 | 114.6 | -0.0 % |
+| ota_other | 0.001 | 43.6 | 124.4 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 6.465 | -163.4 | 43.79 | |
+| whole | 6.673 | -165.2 | 43.51 | |
 
 ### ss_cold
 
-psrr bench 42.87 dB; split deck, every group at AC 1: 42.87 dB; complex sum of the paths: 42.87 dB (sum against whole: 0.003 %).
+psrr bench 42.46 dB; split deck, every group at AC 1: 42.46 dB; complex sum of the paths: 42.46 dB (sum against whole: 0.010 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp output stage + ZP1 copy | 8.078 | 5.7 | 41.9 | -111.6 % |
-| conveyor xp follower loads | 7.310 | -165.6 | 42.7 | +101.6 % |
-| OTA mirror load | 6.713 | -174.0 | 43.5 | +92.8 % |
-| conveyor xn follower loads | 4.093 | 119.4 | 47.8 | +16.6 % |
-| conveyor xn output stage + ZN1 copy | 3.758 | -70.6 | 48.5 | -6.4 % |
-| bias mirror | 0.566 | 164.9 | 64.9 | +7.0 % |
-| comparator | 0.086 | -140.4 | 81.3 | +1.1 % |
-| bench iref 10 MOhm | 0.044 | 12.8 | 87.1 | -0.6 % |
-| latch release | 0.031 | 68.8 | 90.3 | -0.2 % |
-| reset clamps | 0.021 | 40.1 | 93.5 | -0.3 % |
-| clock delay cell | 0.003 | 103.6 | 111.2 | +0.0 % |
-| conveyor dummies and wiring | 0.003 | 112.3 | 111.8 | +0.0 % |
-| whole | 7.187 | -167.6 | 42.87 | |
+| conveyor xp output stage + ZP1 copy | 8.079 | 6.0 | 41.9 | -106.8 % |
+| conveyor xp follower loads | 7.403 | -166.1 | 42.6 | +98.1 % |
+| OTA mirror load | 6.958 | -174.5 | 43.1 | +91.9 % |
+| conveyor xn follower loads | 4.070 | 150.6 | 47.8 | +41.2 % |
+| conveyor xn output stage + ZN1 copy | 1.863 | -41.1 | 54.6 | -15.2 % |
+| bias mirror | 0.990 | -35.5 | 60.1 | -9.1 % |
+| comparator | 0.085 | -140.9 | 81.4 | +1.0 % |
+| bench iref 10 MOhm | 0.052 | 2.2 | 85.8 | -0.7 % |
+| latch release | 0.024 | 74.4 | 92.5 | -0.1 % |
+| reset clamps | 0.021 | 39.8 | 93.6 | -0.2 % |
+| conveyor dummies and wiring | 0.006 | 52.2 | 104.5 | -0.1 % |
+| clock delay cell | 0.003 | 93.0 | 109.8 | -0.0 % |
+| whole | 7.537 | -169.2 | 42.46 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 1.392 | -46.5 | 57.1 | -10.0 % |
-| everything but the OTA | 0.906 | -112.3 | 60.9 | +7.2 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.758 | 178.3 | 62.4 | +10.2 % |
+| conveyor xn side, loads + stage + ZN1 copy | 2.278 | 160.2 | 52.8 | +26.0 % |
+| conveyor xp side, loads + stage + ZP1 copy | 1.266 | -47.9 | 57.9 | -8.7 % |
+| everything but the OTA | 0.888 | -122.4 | 61.0 | +8.1 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 966.713 | -0.7 | 0.3 | -13099.5 % |
-| dx_out_xp | 958.687 | 179.2 | 0.4 | +12987.9 % |
-| dx_copy_zn1 | 441.869 | -91.8 | 7.1 | +1502.5 % |
-| dx_out_xn | 438.366 | 88.1 | 7.2 | -1508.9 % |
-| ota_out_device | 410.432 | 178.4 | 7.7 | +5542.0 % |
-| ota_mirror_diode | 403.778 | -1.7 | 7.9 | -5448.9 % |
-| bias_vbnc_source | 24.808 | 179.0 | 32.1 | +335.8 % |
-| bias_vbp | 16.813 | -20.0 | 35.5 | -197.6 % |
-| bias_unit_line | 10.374 | 30.5 | 39.7 | -137.2 % |
-| dx_load_xp | 7.310 | -165.6 | 42.7 | +101.6 % |
-| dx_load_xn | 4.093 | 119.4 | 47.8 | +16.6 % |
-| bias_vbpc | 0.499 | 157.1 | 66.0 | +5.7 % |
-| ota_wiring_mirror | 0.119 | 87.8 | 78.5 | -0.4 % |
-| comparator | 0.086 | -140.4 | 81.3 | +1.1 % |
-| bench_reference | 0.044 | 12.8 | 87.1 | -0.6 % |
-| latch_release | 0.031 | 68.8 | 90.3 | -0.2 % |
-| ota_wiring_out | 0.030 | -90.8 | 90.4 | +0.1 % |
-| reset_clamps | 0.021 | 40.1 | 93.5 | -0.3 % |
-| bias_replica_gates | 0.020 | -175.0 | 94.1 | +0.3 % |
-| clock_delay | 0.003 | 103.6 | 111.2 | +0.0 % |
-| dx_other | 0.003 | 112.3 | 111.8 | +0.0 % |
-| ota_other | 0.000 | 40.6 | 127.9 | -0.0 % |
+| dx_copy_zp1 | 946.533 | -0.9 | 0.5 | -12299.3 % |
+| dx_out_xp | 938.512 | 179.1 | 0.6 | +12192.4 % |
+| dx_copy_zn1 | 436.648 | -91.5 | 7.2 | +1239.1 % |
+| dx_out_xn | 435.463 | 88.3 | 7.2 | -1254.3 % |
+| ota_out_device | 350.687 | 178.7 | 9.1 | +4550.1 % |
+| ota_mirror_diode | 343.777 | -1.4 | 9.3 | -4458.0 % |
+| bias_vbnc_source | 24.647 | 168.1 | 32.2 | +301.6 % |
+| bias_vbp | 13.214 | -14.5 | 37.6 | -158.4 % |
+| bias_unit_line | 11.413 | -9.1 | 38.9 | -142.4 % |
+| dx_load_xp | 7.403 | -166.1 | 42.6 | +98.1 % |
+| dx_load_xn | 4.070 | 150.6 | 47.8 | +41.2 % |
+| bias_vbpc | 1.034 | -33.4 | 59.7 | -9.8 % |
+| comparator | 0.085 | -140.9 | 81.4 | +1.0 % |
+| ota_wiring_mirror | 0.079 | 88.4 | 82.0 | -0.2 % |
+| bench_reference | 0.052 | 2.2 | 85.8 | -0.7 % |
+| latch_release | 0.024 | 74.4 | 92.5 | -0.1 % |
+| reset_clamps | 0.021 | 39.8 | 93.6 | -0.2 % |
+| ota_wiring_out | 0.020 | -90.9 | 93.8 | +0.1 % |
+| bias_replica_gates | 0.011 | 113.8 | 98.8 | +0.0 % |
+| dx_other | 0.006 | 52.2 | 104.5 | -0.1 % |
+| clock_delay | 0.003 | 93.0 | 109.8 | -0.0 % |
+| ota_other | 0.000 | 38.9 | 126.4 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 7.187 | -167.6 | 42.87 | |
+| whole | 7.537 | -169.2 | 42.46 | |
 
 ### ff_hot
 
-psrr bench 44.18 dB; split deck, every group at AC 1: 44.18 dB; complex sum of the paths: 44.18 dB (sum against whole: 0.055 %).
+psrr bench 43.98 dB; split deck, every group at AC 1: 43.98 dB; complex sum of the paths: 43.97 dB (sum against whole: 0.009 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xn follower loads | 18.498 | 97.7 | 34.7 | -69.5 % |
-| conveyor xn output stage + ZN1 copy | 18.283 | -82.2 | 34.8 | +67.9 % |
-| conveyor xp output stage + ZP1 copy | 15.522 | 5.9 | 36.2 | -242.4 % |
-| conveyor xp follower loads | 14.143 | -166.4 | 37.0 | +226.9 % |
-| OTA mirror load | 6.574 | -170.3 | 43.6 | +104.3 % |
-| bias mirror | 0.961 | 155.6 | 60.3 | +10.9 % |
-| comparator | 0.150 | -130.6 | 76.5 | +2.1 % |
-| latch release | 0.124 | 111.3 | 78.2 | +0.0 % |
-| reset clamps | 0.029 | 49.6 | 90.7 | -0.4 % |
-| bench iref 10 MOhm | 0.024 | -84.3 | 92.3 | +0.1 % |
-| clock delay cell | 0.001 | 6.7 | 117.9 | -0.0 % |
-| conveyor dummies and wiring | 0.001 | -56.1 | 118.9 | -0.0 % |
-| whole | 6.180 | -158.9 | 44.18 | |
+| conveyor xp output stage + ZP1 copy | 15.545 | 6.0 | 36.2 | -238.7 % |
+| conveyor xp follower loads | 14.291 | -166.9 | 36.9 | +224.4 % |
+| conveyor xn follower loads | 13.508 | 122.0 | 37.4 | +45.4 % |
+| conveyor xn output stage + ZN1 copy | 10.044 | -65.6 | 40.0 | -12.9 % |
+| OTA mirror load | 6.684 | -170.7 | 43.5 | +103.9 % |
+| bias mirror | 2.813 | -38.0 | 51.0 | -23.8 % |
+| comparator | 0.149 | -131.1 | 76.5 | +2.1 % |
+| latch release | 0.122 | 116.0 | 78.3 | +0.2 % |
+| bench iref 10 MOhm | 0.035 | -71.5 | 89.1 | +0.0 % |
+| reset clamps | 0.029 | 49.8 | 90.8 | -0.4 % |
+| conveyor dummies and wiring | 0.012 | 1.1 | 98.6 | -0.2 % |
+| clock delay cell | 0.002 | 19.5 | 114.7 | -0.0 % |
+| whole | 6.328 | -160.3 | 43.98 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 2.421 | -45.7 | 52.3 | -15.5 % |
-| everything but the OTA | 1.328 | -57.3 | 57.5 | -4.3 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.220 | 84.5 | 73.1 | -1.6 % |
+| conveyor xn side, loads + stage + ZN1 copy | 3.796 | 142.5 | 48.4 | +32.5 % |
+| conveyor xp side, loads + stage + ZP1 copy | 2.236 | -46.4 | 53.0 | -14.3 % |
+| everything but the OTA | 1.234 | -58.8 | 58.2 | -3.9 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 1341.936 | -1.4 | -2.6 | -20063.9 % |
-| dx_out_xp | 1326.540 | 178.5 | -2.5 | +19821.5 % |
-| ota_out_device | 454.927 | 177.1 | 6.8 | +6725.8 % |
-| ota_mirror_diode | 448.508 | -3.1 | 7.0 | -6620.2 % |
-| dx_copy_zn1 | 427.702 | -94.5 | 7.4 | +2984.7 % |
-| dx_out_xn | 409.856 | 85.0 | 7.7 | -2916.8 % |
-| bias_vbp | 42.729 | 21.1 | 27.4 | -691.4 % |
-| bias_vbnc_source | 38.432 | -135.8 | 28.3 | +571.8 % |
-| dx_load_xn | 18.498 | 97.7 | 34.7 | -69.5 % |
-| bias_unit_line | 16.614 | 137.2 | 35.6 | +118.1 % |
-| dx_load_xp | 14.143 | -166.4 | 37.0 | +226.9 % |
-| bias_vbpc | 1.166 | 150.5 | 58.7 | +12.0 % |
-| ota_wiring_mirror | 0.244 | 86.1 | 72.3 | -1.7 % |
-| comparator | 0.150 | -130.6 | 76.5 | +2.1 % |
-| latch_release | 0.124 | 111.3 | 78.2 | +0.0 % |
-| ota_wiring_out | 0.061 | -91.4 | 84.3 | +0.4 % |
-| reset_clamps | 0.029 | 49.6 | 90.7 | -0.4 % |
-| bias_replica_gates | 0.027 | -131.7 | 91.5 | +0.4 % |
-| bench_reference | 0.024 | -84.3 | 92.3 | +0.1 % |
-| clock_delay | 0.001 | 6.7 | 117.9 | -0.0 % |
-| dx_other | 0.001 | -56.1 | 118.9 | -0.0 % |
-| ota_other | 0.001 | 50.2 | 123.4 | -0.0 % |
+| dx_copy_zp1 | 1319.009 | -1.3 | -2.4 | -19454.6 % |
+| dx_out_xp | 1303.592 | 178.6 | -2.3 | +19215.9 % |
+| dx_copy_zn1 | 419.019 | -93.8 | 7.6 | +2641.1 % |
+| dx_out_xn | 410.191 | 85.5 | 7.7 | -2653.9 % |
+| ota_out_device | 395.663 | 178.0 | 8.1 | +5808.8 % |
+| ota_mirror_diode | 389.109 | -2.2 | 8.2 | -5704.2 % |
+| bias_vbp | 42.217 | 25.7 | 27.5 | -663.6 % |
+| bias_vbnc_source | 36.498 | -138.5 | 28.8 | +535.6 % |
+| dx_load_xp | 14.291 | -166.9 | 36.9 | +224.4 % |
+| dx_load_xn | 13.508 | 122.0 | 37.4 | +45.4 % |
+| bias_unit_line | 12.008 | 151.2 | 38.4 | +125.8 % |
+| bias_vbpc | 2.600 | -38.2 | 51.7 | -21.8 % |
+| ota_wiring_mirror | 0.163 | 87.4 | 75.7 | -1.0 % |
+| comparator | 0.149 | -131.1 | 76.5 | +2.1 % |
+| latch_release | 0.122 | 116.0 | 78.3 | +0.2 % |
+| ota_wiring_out | 0.041 | -91.4 | 87.7 | +0.2 % |
+| bench_reference | 0.035 | -71.5 | 89.1 | +0.0 % |
+| reset_clamps | 0.029 | 49.8 | 90.8 | -0.4 % |
+| bias_replica_gates | 0.019 | -117.8 | 94.3 | +0.2 % |
+| dx_other | 0.012 | 1.1 | 98.6 | -0.2 % |
+| clock_delay | 0.002 | 19.5 | 114.7 | -0.0 % |
+| ota_other | 0.001 | 49.0 | 121.9 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 6.180 | -158.9 | 44.18 | |
+| whole | 6.328 | -160.3 | 43.98 | |
 
 Config sweeps/crossings.toml:
 
 ### ss_cold_rc_low
 
-psrr bench 42.08 dB; split deck, every group at AC 1: 42.08 dB; complex sum of the paths: 42.08 dB (sum against whole: 0.072 %).
+psrr bench 41.89 dB; split deck, every group at AC 1: 41.89 dB; complex sum of the paths: 41.89 dB (sum against whole: 0.012 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp output stage + ZP1 copy | 8.428 | 2.5 | 41.5 | -96.3 % |
-| OTA mirror load | 7.945 | -166.3 | 42.0 | +97.6 % |
-| conveyor xn follower loads | 6.976 | 116.7 | 43.1 | -2.6 % |
-| conveyor xp follower loads | 6.958 | -159.7 | 43.2 | +87.5 % |
-| conveyor xn output stage + ZN1 copy | 6.904 | -65.9 | 43.2 | +6.7 % |
-| bias mirror | 0.696 | 153.9 | 63.1 | +5.1 % |
-| comparator | 0.148 | -124.4 | 76.6 | +1.7 % |
-| latch release | 0.115 | 132.1 | 78.8 | +0.3 % |
-| reset clamps | 0.036 | 55.5 | 88.8 | -0.4 % |
-| bench iref 10 MOhm | 0.036 | -103.6 | 89.0 | +0.3 % |
-| clock delay cell | 0.002 | -12.8 | 114.5 | -0.0 % |
-| conveyor dummies and wiring | 0.002 | -35.2 | 115.1 | -0.0 % |
-| whole | 7.871 | -151.6 | 42.08 | |
+| conveyor xp output stage + ZP1 copy | 8.419 | 2.7 | 41.5 | -96.1 % |
+| OTA mirror load | 8.076 | -167.5 | 41.9 | +97.6 % |
+| conveyor xp follower loads | 7.105 | -160.5 | 43.0 | +87.8 % |
+| conveyor xn follower loads | 6.781 | 148.0 | 43.4 | +44.7 % |
+| conveyor xn output stage + ZN1 copy | 3.921 | -36.0 | 48.1 | -22.9 % |
+| bias mirror | 1.953 | -32.2 | 54.2 | -12.8 % |
+| comparator | 0.146 | -125.1 | 76.7 | +1.6 % |
+| latch release | 0.112 | 132.4 | 79.0 | +0.4 % |
+| bench iref 10 MOhm | 0.040 | -91.3 | 88.0 | +0.2 % |
+| reset clamps | 0.036 | 54.9 | 89.0 | -0.4 % |
+| conveyor dummies and wiring | 0.009 | 4.3 | 100.5 | -0.1 % |
+| clock delay cell | 0.002 | -0.5 | 113.5 | -0.0 % |
+| whole | 8.042 | -154.0 | 41.89 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 2.797 | -47.3 | 51.1 | -8.7 % |
-| everything but the OTA | 2.033 | -66.7 | 53.8 | +2.3 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.332 | -167.0 | 69.6 | +4.1 % |
+| conveyor xn side, loads + stage + ZN1 copy | 2.883 | 153.5 | 50.8 | +21.8 % |
+| conveyor xp side, loads + stage + ZP1 copy | 2.620 | -49.1 | 51.6 | -8.3 % |
+| everything but the OTA | 1.900 | -69.7 | 54.4 | +2.4 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 2063.479 | 1.1 | -6.3 | -23289.4 % |
-| dx_out_xp | 2055.053 | -178.9 | -6.3 | +23193.1 % |
-| dx_copy_zn1 | 580.910 | -90.5 | 4.7 | +3564.1 % |
-| dx_out_xn | 574.635 | 89.3 | 4.8 | -3557.4 % |
-| ota_out_device | 510.806 | -179.9 | 5.8 | +5711.4 % |
-| ota_mirror_diode | 503.083 | -0.2 | 6.0 | -5612.6 % |
-| bias_vbnc_source | 66.266 | -138.6 | 23.6 | +820.4 % |
-| bias_vbp | 61.415 | 41.0 | 24.2 | -761.4 % |
-| dx_load_xn | 6.976 | 116.7 | 43.1 | -2.6 % |
-| dx_load_xp | 6.958 | -159.7 | 43.2 | +87.5 % |
-| bias_unit_line | 4.719 | 43.9 | 46.5 | -57.8 % |
-| bias_vbpc | 0.819 | 139.8 | 61.7 | +3.8 % |
-| ota_wiring_mirror | 0.257 | 89.2 | 71.8 | -1.6 % |
-| comparator | 0.148 | -124.4 | 76.6 | +1.7 % |
-| latch_release | 0.115 | 132.1 | 78.8 | +0.3 % |
-| ota_wiring_out | 0.065 | -88.9 | 83.8 | +0.4 % |
-| reset_clamps | 0.036 | 55.5 | 88.8 | -0.4 % |
-| bench_reference | 0.036 | -103.6 | 89.0 | +0.3 % |
-| bias_replica_gates | 0.009 | -163.3 | 100.9 | +0.1 % |
-| clock_delay | 0.002 | -12.8 | 114.5 | -0.0 % |
-| dx_other | 0.002 | -35.2 | 115.1 | -0.0 % |
-| ota_other | 0.001 | 56.2 | 123.2 | -0.0 % |
+| dx_copy_zp1 | 2019.927 | 0.6 | -6.1 | -22681.9 % |
+| dx_out_xp | 2011.513 | -179.4 | -6.1 | +22585.8 % |
+| dx_copy_zn1 | 571.373 | -90.5 | 4.9 | +3174.6 % |
+| dx_out_xn | 569.106 | 89.2 | 4.9 | -3197.5 % |
+| ota_out_device | 443.814 | -179.9 | 7.1 | +4964.8 % |
+| ota_mirror_diode | 435.927 | -0.1 | 7.2 | -4866.4 % |
+| bias_vbnc_source | 62.517 | -142.0 | 24.1 | +760.6 % |
+| bias_vbp | 59.795 | 41.3 | 24.5 | -717.3 % |
+| dx_load_xp | 7.105 | -160.5 | 43.0 | +87.8 % |
+| dx_load_xn | 6.781 | 148.0 | 43.4 | +44.7 % |
+| bias_unit_line | 4.553 | -15.3 | 46.8 | -42.5 % |
+| bias_vbpc | 1.848 | -27.7 | 54.7 | -13.6 % |
+| ota_wiring_mirror | 0.171 | 89.6 | 75.3 | -0.9 % |
+| comparator | 0.146 | -125.1 | 76.7 | +1.6 % |
+| latch_release | 0.112 | 132.4 | 79.0 | +0.4 % |
+| ota_wiring_out | 0.044 | -89.4 | 87.1 | +0.2 % |
+| bench_reference | 0.040 | -91.3 | 88.0 | +0.2 % |
+| reset_clamps | 0.036 | 54.9 | 89.0 | -0.4 % |
+| dx_other | 0.009 | 4.3 | 100.5 | -0.1 % |
+| bias_replica_gates | 0.005 | 106.6 | 106.6 | -0.0 % |
+| clock_delay | 0.002 | -0.5 | 113.5 | -0.0 % |
+| ota_other | 0.001 | 54.3 | 121.8 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 7.871 | -151.6 | 42.08 | |
+| whole | 8.042 | -154.0 | 41.89 | |
 
 ### ff_hot_rc_high
 
-psrr bench 43.18 dB; split deck, every group at AC 1: 43.18 dB; complex sum of the paths: 43.18 dB (sum against whole: 0.007 %).
+psrr bench 42.28 dB; split deck, every group at AC 1: 42.28 dB; complex sum of the paths: 42.28 dB (sum against whole: 0.011 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp output stage + ZP1 copy | 15.356 | 6.4 | 36.3 | -221.0 % |
-| conveyor xp follower loads | 14.716 | -171.0 | 36.6 | +211.0 % |
-| conveyor xn follower loads | 11.279 | 100.9 | 39.0 | +22.8 % |
-| conveyor xn output stage + ZN1 copy | 10.868 | -81.2 | 39.3 | -16.5 % |
-| OTA mirror load | 6.451 | -176.9 | 43.8 | +93.0 % |
-| bias mirror | 0.891 | 162.4 | 61.0 | +12.0 % |
-| bench iref 10 MOhm | 0.095 | 5.2 | 80.4 | -1.4 % |
-| comparator | 0.088 | -146.2 | 81.1 | +1.1 % |
-| latch release | 0.059 | 3.7 | 84.6 | -0.8 % |
-| reset clamps | 0.019 | 35.3 | 94.5 | -0.2 % |
-| clock delay cell | 0.006 | 96.1 | 104.7 | +0.0 % |
-| conveyor dummies and wiring | 0.005 | 101.6 | 105.9 | +0.0 % |
-| whole | 6.935 | -177.2 | 43.18 | |
+| conveyor xp output stage + ZP1 copy | 15.344 | 6.5 | 36.3 | -198.7 % |
+| conveyor xp follower loads | 14.788 | -171.2 | 36.6 | +190.7 % |
+| conveyor xn follower loads | 8.451 | 123.7 | 41.5 | +58.3 % |
+| OTA mirror load | 7.124 | -177.6 | 42.9 | +92.6 % |
+| conveyor xn output stage + ZN1 copy | 5.997 | -66.9 | 44.4 | -28.5 % |
+| bias mirror | 1.368 | -40.6 | 57.3 | -13.2 % |
+| bench iref 10 MOhm | 0.105 | -4.0 | 79.6 | -1.4 % |
+| comparator | 0.088 | -146.8 | 81.1 | +1.0 % |
+| latch release | 0.040 | -9.4 | 87.9 | -0.5 % |
+| reset clamps | 0.019 | 35.3 | 94.6 | -0.2 % |
+| conveyor dummies and wiring | 0.010 | 52.9 | 100.1 | -0.1 % |
+| clock delay cell | 0.006 | 87.0 | 103.8 | -0.0 % |
+| whole | 7.693 | -178.3 | 42.28 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 0.928 | -38.7 | 60.7 | -10.0 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.566 | 143.3 | 64.9 | +6.3 % |
-| everything but the OTA | 0.485 | 178.4 | 66.3 | +7.0 % |
+| conveyor xn side, loads + stage + ZN1 copy | 2.783 | 147.0 | 51.1 | +29.7 % |
+| conveyor xp side, loads + stage + ZP1 copy | 0.811 | -39.0 | 61.8 | -8.0 % |
+| everything but the OTA | 0.578 | 172.2 | 64.8 | +7.4 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 612.959 | -1.9 | 4.3 | -8808.5 % |
-| dx_out_xp | 597.768 | 177.9 | 4.5 | +8587.5 % |
-| ota_out_device | 362.081 | 176.9 | 8.8 | +5193.5 % |
-| ota_mirror_diode | 355.666 | -3.2 | 9.0 | -5100.3 % |
-| dx_copy_zn1 | 314.522 | -94.2 | 10.0 | +549.5 % |
-| dx_out_xn | 303.942 | 85.4 | 10.3 | -566.0 % |
-| bias_vbp | 19.982 | -85.1 | 34.0 | -10.4 % |
-| dx_load_xp | 14.716 | -171.0 | 36.6 | +211.0 % |
-| bias_vbnc_source | 11.486 | 118.0 | 38.8 | +70.4 % |
-| dx_load_xn | 11.279 | 100.9 | 39.0 | +22.8 % |
-| bias_unit_line | 10.376 | 69.7 | 39.7 | -58.6 % |
-| bias_vbpc | 0.797 | 158.2 | 62.0 | +10.4 % |
-| ota_wiring_mirror | 0.108 | 86.3 | 79.4 | -0.2 % |
-| bench_reference | 0.095 | 5.2 | 80.4 | -1.4 % |
-| comparator | 0.088 | -146.2 | 81.1 | +1.1 % |
-| latch_release | 0.059 | 3.7 | 84.6 | -0.8 % |
-| ota_wiring_out | 0.027 | -92.1 | 91.3 | +0.0 % |
-| reset_clamps | 0.019 | 35.3 | 94.5 | -0.2 % |
-| bias_replica_gates | 0.016 | 164.2 | 96.0 | +0.2 % |
-| clock_delay | 0.006 | 96.1 | 104.7 | +0.0 % |
-| dx_other | 0.005 | 101.6 | 105.9 | +0.0 % |
-| ota_other | 0.000 | 35.8 | 128.1 | -0.0 % |
+| dx_copy_zp1 | 607.996 | -2.1 | 4.3 | -7886.3 % |
+| dx_out_xp | 592.828 | 177.7 | 4.5 | +7687.6 % |
+| ota_out_device | 314.858 | 177.3 | 10.0 | +4080.9 % |
+| dx_copy_zn1 | 310.095 | -93.9 | 10.2 | +392.5 % |
+| ota_mirror_diode | 307.762 | -2.8 | 10.2 | -3988.3 % |
+| dx_out_xn | 304.767 | 85.6 | 10.3 | -421.0 % |
+| dx_load_xp | 14.788 | -171.2 | 36.6 | +190.7 % |
+| bias_vbnc_source | 13.956 | 111.8 | 37.1 | +62.3 % |
+| bias_vbp | 13.596 | -97.6 | 37.3 | +28.6 % |
+| dx_load_xn | 8.451 | 123.7 | 41.5 | +58.3 % |
+| bias_unit_line | 6.943 | 4.4 | 43.2 | -90.1 % |
+| bias_vbpc | 1.434 | -40.0 | 56.9 | -13.9 % |
+| bench_reference | 0.105 | -4.0 | 79.6 | -1.4 % |
+| comparator | 0.088 | -146.8 | 81.1 | +1.0 % |
+| ota_wiring_mirror | 0.072 | 87.0 | 82.8 | -0.1 % |
+| latch_release | 0.040 | -9.4 | 87.9 | -0.5 % |
+| reset_clamps | 0.019 | 35.3 | 94.6 | -0.2 % |
+| ota_wiring_out | 0.019 | -92.3 | 94.6 | +0.0 % |
+| bias_replica_gates | 0.011 | 96.4 | 99.6 | +0.0 % |
+| dx_other | 0.010 | 52.9 | 100.1 | -0.1 % |
+| clock_delay | 0.006 | 87.0 | 103.8 | -0.0 % |
+| ota_other | 0.000 | 34.4 | 126.5 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 6.935 | -177.2 | 43.18 | |
+| whole | 7.693 | -178.3 | 42.28 | |
 
 ### hot_crossing
 
-psrr bench 43.23 dB; split deck, every group at AC 1: 43.23 dB; complex sum of the paths: 43.23 dB (sum against whole: 0.011 %).
+psrr bench 42.41 dB; split deck, every group at AC 1: 42.41 dB; complex sum of the paths: 42.41 dB (sum against whole: 0.001 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp output stage + ZP1 copy | 9.339 | 9.0 | 40.6 | -135.5 % |
-| conveyor xp follower loads | 8.843 | -165.5 | 41.1 | +127.7 % |
-| OTA mirror load | 6.552 | -174.5 | 43.7 | +94.9 % |
-| conveyor xn follower loads | 5.143 | 115.8 | 45.8 | +21.6 % |
-| conveyor xn output stage + ZN1 copy | 4.805 | -68.5 | 46.4 | -15.1 % |
-| bias mirror | 0.545 | 163.7 | 65.3 | +7.1 % |
-| comparator | 0.085 | -143.4 | 81.4 | +1.1 % |
-| bench iref 10 MOhm | 0.072 | 8.8 | 82.9 | -1.0 % |
-| latch release | 0.038 | 31.7 | 88.5 | -0.5 % |
-| reset clamps | 0.022 | 37.9 | 93.2 | -0.3 % |
-| clock delay cell | 0.004 | 100.0 | 108.1 | +0.0 % |
-| conveyor dummies and wiring | 0.004 | 106.2 | 108.6 | +0.0 % |
-| whole | 6.893 | -171.0 | 43.23 | |
+| conveyor xp output stage + ZP1 copy | 9.352 | 9.2 | 40.6 | -123.4 % |
+| conveyor xp follower loads | 8.942 | -165.9 | 41.0 | +117.2 % |
+| OTA mirror load | 7.164 | -175.4 | 42.9 | +94.5 % |
+| conveyor xn follower loads | 4.816 | 150.8 | 46.3 | +51.3 % |
+| conveyor xn output stage + ZN1 copy | 2.510 | -29.6 | 52.0 | -26.6 % |
+| bias mirror | 1.284 | -36.2 | 57.8 | -12.3 % |
+| comparator | 0.085 | -143.9 | 81.4 | +1.0 % |
+| bench iref 10 MOhm | 0.081 | -3.7 | 81.8 | -1.1 % |
+| reset clamps | 0.022 | 37.7 | 93.2 | -0.2 % |
+| latch release | 0.018 | 28.9 | 94.8 | -0.2 % |
+| conveyor dummies and wiring | 0.008 | 46.8 | 101.5 | -0.1 % |
+| clock delay cell | 0.004 | 87.5 | 107.0 | -0.0 % |
+| whole | 7.575 | -172.9 | 42.41 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 1.009 | -48.9 | 59.9 | -7.8 % |
-| everything but the OTA | 0.532 | -122.7 | 65.5 | +5.1 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.504 | 161.7 | 66.0 | +6.5 % |
+| conveyor xn side, loads + stage + ZN1 copy | 2.306 | 151.4 | 52.7 | +24.7 % |
+| conveyor xp side, loads + stage + ZP1 copy | 0.888 | -50.9 | 61.0 | -6.2 % |
+| everything but the OTA | 0.524 | -135.9 | 65.6 | +5.5 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 691.169 | -1.3 | 3.2 | -9865.8 % |
-| dx_out_xp | 681.980 | 178.6 | 3.3 | +9730.3 % |
-| ota_out_device | 391.510 | 177.7 | 8.1 | +5569.2 % |
-| ota_mirror_diode | 385.019 | -2.4 | 8.3 | -5474.0 % |
-| dx_copy_zn1 | 334.184 | -93.1 | 9.5 | +1020.5 % |
-| dx_out_xn | 329.822 | 86.5 | 9.6 | -1035.6 % |
-| bias_vbnc_source | 14.902 | 167.6 | 36.5 | +201.3 % |
-| bias_vbp | 14.609 | -56.2 | 36.7 | -88.8 % |
-| bias_unit_line | 10.952 | 54.4 | 39.2 | -111.5 % |
-| dx_load_xp | 8.843 | -165.5 | 41.1 | +127.7 % |
-| dx_load_xn | 5.143 | 115.8 | 45.8 | +21.6 % |
-| bias_vbpc | 0.482 | 156.8 | 66.3 | +5.9 % |
-| ota_wiring_mirror | 0.116 | 87.0 | 78.7 | -0.3 % |
-| comparator | 0.085 | -143.4 | 81.4 | +1.1 % |
-| bench_reference | 0.072 | 8.8 | 82.9 | -1.0 % |
-| latch_release | 0.038 | 31.7 | 88.5 | -0.5 % |
-| ota_wiring_out | 0.029 | -91.4 | 90.7 | +0.1 % |
-| reset_clamps | 0.022 | 37.9 | 93.2 | -0.3 % |
-| bias_replica_gates | 0.015 | 159.9 | 96.4 | +0.2 % |
-| clock_delay | 0.004 | 100.0 | 108.1 | +0.0 % |
-| dx_other | 0.004 | 106.2 | 108.6 | +0.0 % |
-| ota_other | 0.000 | 38.4 | 127.9 | -0.0 % |
+| dx_copy_zp1 | 683.188 | -1.5 | 3.3 | -8916.7 % |
+| dx_out_xp | 674.000 | 178.3 | 3.4 | +8793.3 % |
+| ota_out_device | 335.637 | 177.9 | 9.5 | +4374.2 % |
+| dx_copy_zn1 | 330.069 | -93.0 | 9.6 | +766.8 % |
+| dx_out_xn | 328.952 | 86.6 | 9.7 | -793.3 % |
+| ota_mirror_diode | 328.521 | -2.2 | 9.7 | -4279.6 % |
+| bias_vbnc_source | 15.218 | 154.3 | 36.4 | +168.9 % |
+| bias_unit_line | 9.771 | -3.3 | 40.2 | -126.9 % |
+| dx_load_xp | 8.942 | -165.9 | 41.0 | +117.2 % |
+| bias_vbp | 7.192 | -56.9 | 42.9 | -41.5 % |
+| dx_load_xn | 4.816 | 150.8 | 46.3 | +51.3 % |
+| bias_vbpc | 1.325 | -35.8 | 57.6 | -12.8 % |
+| comparator | 0.085 | -143.9 | 81.4 | +1.0 % |
+| bench_reference | 0.081 | -3.7 | 81.8 | -1.1 % |
+| ota_wiring_mirror | 0.078 | 87.6 | 82.2 | -0.2 % |
+| reset_clamps | 0.022 | 37.7 | 93.2 | -0.2 % |
+| ota_wiring_out | 0.020 | -91.7 | 94.0 | +0.0 % |
+| latch_release | 0.018 | 28.9 | 94.8 | -0.2 % |
+| bias_replica_gates | 0.013 | 92.4 | 97.7 | -0.0 % |
+| dx_other | 0.008 | 46.8 | 101.5 | -0.1 % |
+| clock_delay | 0.004 | 87.5 | 107.0 | -0.0 % |
+| ota_other | 0.000 | 36.8 | 126.3 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 6.893 | -171.0 | 43.23 | |
+| whole | 7.575 | -172.9 | 42.41 | |
 
 ### cold_crossing
 
-psrr bench 42.65 dB; split deck, every group at AC 1: 42.65 dB; complex sum of the paths: 42.66 dB (sum against whole: 0.082 %).
+psrr bench 42.44 dB; split deck, every group at AC 1: 42.44 dB; complex sum of the paths: 42.43 dB (sum against whole: 0.079 %).
 
 | block | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xn follower loads | 12.311 | 104.2 | 38.2 | -13.9 % |
-| conveyor xn output stage + ZN1 copy | 11.855 | -77.0 | 38.5 | +16.6 % |
-| conveyor xp output stage + ZP1 copy | 9.760 | 3.6 | 40.2 | -127.8 % |
-| conveyor xp follower loads | 8.327 | -162.6 | 41.6 | +113.0 % |
-| OTA mirror load | 7.587 | -170.2 | 42.4 | +101.7 % |
-| bias mirror | 0.946 | 152.9 | 60.5 | +8.9 % |
-| comparator | 0.153 | -127.4 | 76.3 | +1.7 % |
-| latch release | 0.080 | 124.8 | 81.9 | +0.3 % |
-| bench iref 10 MOhm | 0.035 | -45.7 | 89.1 | -0.2 % |
-| reset clamps | 0.031 | 52.5 | 90.2 | -0.3 % |
-| clock delay cell | 0.002 | 44.9 | 113.7 | -0.0 % |
-| conveyor dummies and wiring | 0.001 | 37.3 | 118.6 | -0.0 % |
-| whole | 7.368 | -161.0 | 42.65 | |
+| conveyor xn follower loads | 11.613 | 124.0 | 38.7 | +45.6 % |
+| conveyor xp output stage + ZP1 copy | 9.762 | 3.8 | 40.2 | -126.0 % |
+| conveyor xp follower loads | 8.487 | -163.3 | 41.4 | +112.4 % |
+| conveyor xn output stage + ZN1 copy | 7.726 | -65.7 | 42.2 | -13.4 % |
+| OTA mirror load | 7.700 | -171.4 | 42.3 | +100.9 % |
+| bias mirror | 2.779 | -39.3 | 51.1 | -20.5 % |
+| comparator | 0.151 | -128.3 | 76.4 | +1.6 % |
+| latch release | 0.078 | 126.0 | 82.2 | +0.3 % |
+| bench iref 10 MOhm | 0.045 | -45.9 | 87.0 | -0.3 % |
+| reset clamps | 0.030 | 51.9 | 90.4 | -0.3 % |
+| conveyor dummies and wiring | 0.011 | 17.0 | 99.2 | -0.1 % |
+| clock delay cell | 0.003 | 44.8 | 111.6 | -0.0 % |
+| whole | 7.554 | -163.3 | 42.44 | |
 
 | sum | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| conveyor xp side, loads + stage + ZP1 copy | 2.590 | -46.2 | 51.7 | -14.8 % |
-| everything but the OTA | 1.220 | -65.0 | 58.3 | -1.7 % |
-| conveyor xn side, loads + stage + ZN1 copy | 0.517 | 131.6 | 65.7 | +2.7 % |
+| conveyor xn side, loads + stage + ZN1 copy | 4.203 | 142.0 | 47.5 | +32.1 % |
+| conveyor xp side, loads + stage + ZP1 copy | 2.409 | -48.0 | 52.4 | -13.6 % |
+| everything but the OTA | 1.088 | -69.9 | 59.3 | -0.8 % |
 
 | group | v(bp) per V of vdd, mV | phase, deg | alone, dB | share of the whole, in phase |
 |---|---|---|---|---|
-| dx_copy_zp1 | 1836.554 | -0.3 | -5.3 | -23530.8 % |
-| dx_out_xp | 1826.818 | 179.7 | -5.2 | +23403.0 % |
-| dx_copy_zn1 | 535.675 | -92.3 | 5.4 | +2641.5 % |
-| dx_out_xn | 524.254 | 87.3 | 5.6 | -2625.0 % |
-| ota_out_device | 465.274 | 178.5 | 6.6 | +5914.6 % |
-| ota_mirror_diode | 457.832 | -1.7 | 6.8 | -5812.0 % |
-| bias_vbnc_source | 38.967 | -139.9 | 28.2 | +493.1 % |
-| bias_vbp | 36.216 | 33.9 | 28.8 | -474.9 % |
-| dx_load_xn | 12.311 | 104.2 | 38.2 | -13.9 % |
-| dx_load_xp | 8.327 | -162.6 | 41.6 | +113.0 % |
-| bias_unit_line | 4.810 | 92.6 | 46.4 | -18.4 % |
-| bias_vbpc | 1.043 | 148.3 | 59.6 | +9.0 % |
-| ota_wiring_mirror | 0.246 | 87.5 | 72.2 | -1.2 % |
-| comparator | 0.153 | -127.4 | 76.3 | +1.7 % |
-| latch_release | 0.080 | 124.8 | 81.9 | +0.3 % |
-| ota_wiring_out | 0.062 | -90.3 | 84.2 | +0.3 % |
-| bench_reference | 0.035 | -45.7 | 89.1 | -0.2 % |
-| reset_clamps | 0.031 | 52.5 | 90.2 | -0.3 % |
-| bias_replica_gates | 0.006 | -167.1 | 104.8 | +0.1 % |
-| clock_delay | 0.002 | 44.9 | 113.7 | -0.0 % |
-| dx_other | 0.001 | 37.3 | 118.6 | -0.0 % |
-| ota_other | 0.001 | 53.1 | 123.4 | -0.0 % |
+| dx_copy_zp1 | 1799.041 | -0.9 | -5.1 | -22691.5 % |
+| dx_out_xp | 1789.314 | 179.0 | -5.1 | +22565.6 % |
+| dx_copy_zn1 | 526.013 | -92.5 | 5.6 | +2289.1 % |
+| dx_out_xn | 519.125 | 87.2 | 5.7 | -2302.5 % |
+| ota_out_device | 404.320 | 178.5 | 7.9 | +5083.6 % |
+| ota_mirror_diode | 396.740 | -1.7 | 8.0 | -4982.2 % |
+| bias_vbnc_source | 36.061 | -145.1 | 28.9 | +453.6 % |
+| bias_vbp | 35.198 | 35.0 | 29.1 | -442.4 % |
+| dx_load_xn | 11.613 | 124.0 | 38.7 | +45.6 % |
+| dx_load_xp | 8.487 | -163.3 | 41.4 | +112.4 % |
+| bias_vbpc | 2.678 | -38.9 | 51.4 | -20.0 % |
+| bias_unit_line | 0.893 | 22.5 | 61.0 | -11.8 % |
+| ota_wiring_mirror | 0.164 | 87.9 | 75.7 | -0.7 % |
+| comparator | 0.151 | -128.3 | 76.4 | +1.6 % |
+| latch_release | 0.078 | 126.0 | 82.2 | +0.3 % |
+| bench_reference | 0.045 | -45.9 | 87.0 | -0.3 % |
+| ota_wiring_out | 0.042 | -90.9 | 87.5 | +0.2 % |
+| reset_clamps | 0.030 | 51.9 | 90.4 | -0.3 % |
+| dx_other | 0.011 | 17.0 | 99.2 | -0.1 % |
+| clock_delay | 0.003 | 44.8 | 111.6 | -0.0 % |
+| bias_replica_gates | 0.001 | 111.0 | 119.3 | +0.0 % |
+| ota_other | 0.001 | 51.2 | 122.0 | -0.0 % |
 | dx_dummies | 0.000 | 0.0 | inf | -0.0 % |
-| whole | 7.368 | -161.0 | 42.65 | |
+| whole | 7.554 | -163.3 | 42.44 | |
