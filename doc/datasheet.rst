@@ -20,7 +20,7 @@ filter gives
 
 Once gm is trimmed for f0, Q becomes 1 / (2 pi f0 R1 C1), so the spread of R1 and C1 sets Q. R1 is drawn
 at 10.3 kOhm, 3 % high. The OTA and the conveyor raise Q more at the low-R, low-C end of that spread than at
-the high end, and this length centres the locked Q between the two ends (Q of @QTT@ at tt). The output
+the high end, and this length centres the locked Q between the two ends (Q of 0.98 at tt). The output
 follows V(bp) (s^2 C1 C2 R1 / gm + s C1 R1 + 1) = V1 s^2 C1 C2 R1 / gm - V2 + V3 s C1 R1. For the
 band-pass response v3 takes the signal, v1 is tied to vss and v2 to vcm, so no switch sits in the signal
 path. Only this excitation is verified in this release. bpn carries the inverted band-pass response.
