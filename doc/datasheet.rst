@@ -269,7 +269,7 @@ netlists (``benches/ports.sp``, ``conveyor.sp``, ``dac.sp``, ``comparator.sp`` a
 search logic through d_cosim against the model with a comparator model that carries the measured offset
 and the decision delay of the clock delay cell, and compares the model's calibrated f0 with the
 transistors'. Each run leaves its model card in ``model/lumquad_card.spice`` under its run folder. The main
-parameters of the CI run at 5b715b2 are listed below (nominal devices).
+parameters of the CI run at 7ec3231 are listed below (nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -287,60 +287,63 @@ parameters of the CI run at 5b715b2 are listed below (nominal devices).
      - 44.5
    * - R1 (kOhm)
      - r1
-     - 10.01
-     - 10.73
-     - 9.11
+     - 10.27
+     - 11.01
+     - 9.35
    * - xp follower gain, lag (ns)
      - gain_p, delay_p
-     - 1.000, 11.3
-     - 1.000, 10.3
-     - 1.001, 11.8
+     - 1.000, 11.4
+     - 1.000, 10.4
+     - 1.001, 11.9
    * - xn gain, lag (ns)
      - gain_n, delay_n
-     - 1.008, 50.7
-     - 1.005, 38.5
-     - 1.008, 64.9
+     - 1.010, 54.6
+     - 1.007, 42.0
+     - 1.013, 69.7
    * - X port resistance, xp / xn (Ohm)
      - rx_p, rx_n
-     - 101 / 177
-     - 64 / 106
-     - 189 / 415
+     - 94 / 133
+     - 63 / 86
+     - 179 / 297
    * - Z copy gain, ZP1 / ZN1
      - copy_p, copy_n
-     - 1.000 / 0.997
-     - 1.001 / 0.998
-     - 1.000 / 0.997
+     - 1.000 / 1.000
+     - 1.000 / 1.000
+     - 1.000 / 1.000
    * - internal X capacitance, xp / xn (pF)
      - cx_p, cx_n
-     - 3.01 / 4.59
-     - 3.34 / 4.99
-     - 2.71 / 4.23
+     - 3.03 / 5.11
+     - 3.36 / 5.57
+     - 2.74 / 4.70
    * - DAC base current, reference tail (uA)
      - i_base, i_ref
-     - 2.70, 9.46
-     - 2.73, 9.31
-     - 2.69, 9.60
+     - 2.70, 9.57
+     - 2.73, 9.49
+     - 2.69, 9.66
    * - gm at i_ref (uS), k, c
      - gm_ref, gm_exponent, gm_curvature
-     - 96.1, 0.814, -0.045
-     - 108.5, 0.834, -0.042
-     - 87.9, 0.815, -0.049
+     - 96.2, 0.802, -0.048
+     - 110.4, 0.824, -0.048
+     - 87.8, 0.801, -0.052
+   * - OTA input range over I_tail / gm
+     - linear_range
+     - 1.135
+     - 1.122
+     - 1.114
    * - comparator decision delay (ns)
      - (comparator model)
-     - 41.1
-     - 34.1
-     - 46.3
+     - 46.1
+     - 38.8
+     - 51.2
    * - BP-XN offset, nominal devices (mV)
      - vos
-     - 0.50
-     - 0.29
-     - 1.17
+     - 0.31
+     - 0.17
+     - 0.74
 
-The fit of gm leaves at most 0.66 % of error over the 13 codes read. The model locks at code 29, 38 and 20
-against the transistors' 30, 38 and 22, which gives 1.08 %, 0.05 % and 2.90 %. At ff_hot the transistors
-lock two codes above their ideal code (20), where the model lands, so the agreement there, within 0.1 % of
-its 3 % row, is set by the transistors' own code error. The transistor OTA compresses under the tone and
-the model's OTA is linear (see the notes).
+The fit of gm leaves at most 0.58 % of error over the 13 codes read. The model locks at code 32, 40 and 22
+against the transistors' 30, 38 and 21, which gives 0.53 %, 0.31 % and 0.37 % against the project's 1.5 %.
+Without the OTA's compression the model locked two codes low at ff_hot (2.90 % in release 1).
 
 Search logic implementation
 ---------------------------
@@ -348,7 +351,7 @@ Search logic implementation
 ``make flow`` takes ``rtl/lumquad_cal.sv`` through the OpenROAD flow scripts for sky130hd (``flow/``): cmp_clk
 is a generated clock of clk, the flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
 -40 C) libraries with a 5 % derate, and the slack is then read with one library loaded at a time. In the CI
-run at 5b715b2 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
+run at 7ec3231 the design routes to 1,485 cells (9,615 um2 of cells, fill excluded) with no routing,
 antenna or DRC violation. The worst slack is 0.544 ns at the slow library and 0.162 ns at the fast one,
 both hold checks of the reset synchronizer, while setup keeps 19 ns on the 40 ns reset bound and hundreds
 of ns elsewhere. The routed clk to cmp_clk delay (about 0.5 ns fast and 1.7 ns slow) is not in the
@@ -358,17 +361,18 @@ not bounded by the constraints.
 Known limitations
 -----------------
 
-Every row is met in the CI run at 5b715b2, the crossing runs and the mismatch runs, and ``signoff/pending`` is
-empty. Some margins are small, and users should know these.
+Every row is met in the CI run at 7ec3231, and ``signoff/pending`` is empty. The records outside CI show
+where the margins are small or missed.
 
-- The model agrees with the transistors within 2.90 % at ff_hot against 3 %, because the transistors lock
-  two codes above their ideal code there (f0 324.4 kHz). The code-error row applies at tt only.
-- Q at the crossings lies between 0.706 (ff, 1.62 V, 85 C, high R and C) and 1.392 (ss, 1.62 V, -40 C, low R
-  and C). At the second crossing one code moves f0 by 2 %, and a lock one code lower there would put Q near
-  1.42. The kit's R1 C1 spread alone takes 1.90 of the 2 to 1 that the Q row allows.
-- The xp follower offset is 1.44 to 1.46 mV sigma against 1.5 mV.
-- Supply rejection is 37.6 to 38.6 dB, short of the 40 dB stretch row.
-- The model's r1 is read from bench copies of R1 that are 1 % short (see the model section).
+- Q lies between 0.7006 (ff, 1.62 V, 85 C, high R and C) and 1.3959 (ss, 1.62 V, -40 C, low R and C) at the
+  crossings, inside its row but not 1 % inside it at those two ends. The kit's R1 C1 spread alone takes
+  1.90 of the 2 to 1 that the Q row allows, and a DAC step at the low codes moves Q by up to 1 %.
+- On mismatch samples at those two ends Q reaches 1.425 and 0.689, outside its row (``sweeps/mismatch.md``,
+  samples 1 to 3), and one sample at ff_hot_rc_high locks three codes high (f0 1.4 % high).
+- The hot crossing locks two codes below its ideal code (f0 315.4 kHz). The code-error row applies at tt.
+- Supply rejection is 41.9 dB at ss_cold_rc_low, under the project's 42 dB, and 42.3 to 44.0 dB elsewhere.
+- The xp follower offset is 1.40 to 1.43 mV sigma against 1.5 mV.
+- The clock must stay within 49 to 51 % duty and 10 ns of the tone's crossings (see Clock timing).
 
 Figures
 -------
@@ -376,24 +380,24 @@ Figures
 .. figure:: figures/bandpass.png
 
    Band-pass magnitude and phase at the calibrated code of each corner, from the AC sweeps of the
-   calibration bench in the CI run at 5b715b2.
+   calibration bench in the CI run at 7ec3231.
 
 .. figure:: figures/code_trace.png
 
    DAC code against clock cycles after reset release during the whole-circuit calibration at tt, from the
-   transient of the calibration bench in the CI run at 5b715b2.
+   transient of the calibration bench in the CI run at 7ec3231.
 
 .. figure:: figures/mismatch.png
 
    The model's calibrated f0 on 30 mismatch samples at each corner, from the model_mc bench in the CI run
-   at 5b715b2. Each sample takes its parameters from the short transistor benches of that sample.
+   at 7ec3231. Each sample takes its parameters from the short transistor benches of that sample.
 
 .. figure:: figures/layout.png
 
-   The drawn conveyor (16,892 um2) and OTA (372 um2), main layers, from the GDS that the CI run at
-   5b715b2 built from ``layout/dxccii.py`` and ``layout/ota.py`` and signed off (no DRC violation, LVS
+   The drawn conveyor (18,585 um2) and OTA (858 um2), main layers, from the GDS that the CI run at
+   7ec3231 built from ``layout/dxccii.py`` and ``layout/ota.py`` and signed off (no DRC violation, LVS
    match).
 
 The figures and the results table are rebuilt from a finished sign-off run by::
 
-    make figures results RUN=build/signoff/lumquad LABEL="CI run at 5b715b2"
+    make figures results RUN=build/signoff/lumquad LABEL="CI run at 7ec3231"
