@@ -56,8 +56,12 @@ def main():
         todo = timing
     if todo:
         stamp.parent.mkdir(parents=True, exist_ok=True)
+        here = commit + (" with uncommitted changes" if dirty else "")
         if not stamp.exists() or "--resume" not in sys.argv:
-            stamp.write_text(commit + (" with uncommitted changes" if dirty else ""))
+            stamp.write_text(here)
+        elif not stamp.read_text().startswith(here):
+            # A resume names both trees, so that a record never passes off old runs as the current commit's.
+            stamp.write_text(f"{stamp.read_text().strip()}; the cases left were resumed from {here}")
     with ThreadPoolExecutor(jobs) as pool:
         logs = dict(zip([case[0] for case in todo],
                         pool.map(lambda case: run(case[0], "calibration", CONFIG, "clock_tolerance")[-1], todo)))
