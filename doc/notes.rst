@@ -833,3 +833,14 @@ on its ideal code, and the cause has not been found. The sweep stopped after sam
 to the final CI run, and samples 4 to 8 were not run.
 
 The clock tolerance record is in ``sweeps/clock_tolerance.md`` and the datasheet gives the window.
+
+CI time over the aim
+--------------------
+
+The ``.ci/run`` of 7ec3231 on a clean clone with the machine to itself took 4390 s, against 1719 s for
+release 1 and the specification's 30-minute aim. The rows of ``signoff/lumquad.toml`` took 3399 s and its
+planted faults 776 s. The model's calibration on 30 samples at three corners took about 19 minutes on 8
+cores, the whole-circuit calibration about 20 minutes a corner on one core each and began only 15 minutes
+into the run, and the offsets bench took about 1.5 minutes a sample at ss_cold. We have not yet split how
+much of the growth came from the compression runs in the dac bench, the klu option of the model decks, and
+the cascodes and larger capacitors of the conveyor. Not fixed in this release. The README gives the time.
