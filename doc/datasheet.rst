@@ -101,7 +101,8 @@ The analog core is the subcircuit ``lumquad_core`` in ``spice/lumquad_core.spice
      - vcm with the signal on it
    * - bpn
      - out
-     - inverted band-pass output (conveyor xn)
+     - inverted band-pass response for the comparator (conveyor xn). The THD row is met on bp only, and
+       bpn, alone or against bp, exceeds 1 % THD at ff_hot.
      - vcm with the signal on it
    * - rst_n
      - in
@@ -140,8 +141,8 @@ Operating conditions
      - 5 uA
      - from vdd
    * - common mode vcm
-     - 0.9 V
-     - driven through 100 Ohm in the testbenches
+     - 0.9 V through 100 Ohm
+     - v2 on the same net. The Q figures need this source.
    * - calibration tone on v3
      - 318 kHz, 40 mVpp around vcm
      - driven through 100 Ohm in the testbenches
@@ -173,6 +174,10 @@ The tone must be on v3 and the clock running before reset is released. The searc
   growing more slowly than the tail current.
 - The code is held, cmp_clk is held low and locked is set at the 48th rising clock edge after release
   (about 151 us at 318 kHz).
+
+The code is then held and f0 follows the die temperature. With iref constant, a search at 27 C leaves f0
+outside ±5 % at -40 C and at 85 C, so the search must run again (rst_n pulsed with the tone and clock
+applied) after the temperature has moved.
 
 A pass that ends at an end code is combined as it stands, so a part with a large offset still locks in 48
 cycles with a bounded error. Only passes that end at opposite end codes (no tone) restore the reset code and
@@ -362,17 +367,22 @@ Known limitations
 -----------------
 
 Every row is met in the CI run at 7ec3231, and ``signoff/pending`` is empty. The records outside CI show
-where the margins are small or missed.
+where the margins are small or missed. The conditions on vcm's source, temperature and bpn come from
+whole-circuit runs that are not kept as records.
 
 - Q lies between 0.7006 (ff, 1.62 V, 85 C, high R and C) and 1.3959 (ss, 1.62 V, -40 C, low R and C) at the
   crossings, inside its row but not 1 % inside it at those two ends. The kit's R1 C1 spread alone takes
-  1.90 of the 2 to 1 that the Q row allows, and a DAC step at the low codes moves Q by up to 1 %.
+  1.90 of the 2 to 1 that the Q row allows, and a DAC step at the low codes moves Q by up to 1 %. Q is
+  read at the v3 pin with vcm driven through 100 Ohm. With vcm from a stiff source, or referred to a
+  100 Ohm source ahead of v3, Q at ff, 85 C with high R and C falls below 0.7 and fails its row.
 - On mismatch samples at those two ends Q reaches 1.425 and 0.689, outside its row (``sweeps/mismatch.md``,
   samples 1 to 3), and one sample at ff_hot_rc_high locks three codes high (f0 1.4 % high).
 - The hot crossing locks two codes below its ideal code (f0 315.4 kHz). The code-error row applies at tt.
 - Supply rejection is 41.9 dB at ss_cold_rc_low, under the project's 42 dB, and 42.3 to 44.0 dB elsewhere.
 - The xp follower offset is 1.40 to 1.43 mV sigma against 1.5 mV.
 - The clock must stay within 49 to 51 % duty and 10 ns of the tone's crossings (see Clock timing).
+- f0 follows the die temperature once the code is held, and the search must run again after the
+  temperature has moved (see Calibration).
 
 Figures
 -------

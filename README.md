@@ -48,7 +48,7 @@ interface.
 | Q at the calibrated code | 0.7 to 1.4 (project: 0.707 to 1.386) | 0.98 | 0.79 | 1.26 | extracted conveyor and OTA |
 | lock time (clock cycles) | at most 60 | 48 | 48 | 48 | extracted conveyor and OTA |
 | supply rejection at 318 kHz (dB) | at least 30, stretch 40 (project: 42) | 43.5 | 42.5 | 44.0 | extracted conveyor and OTA |
-| THD, 20 mVpp at f0 (%) | at most 1 | 0.17 | 0.047 | 0.46 | extracted conveyor and OTA |
+| THD on bp, 20 mVpp at f0 (%) | at most 1 | 0.17 | 0.047 | 0.46 | extracted conveyor and OTA |
 | output noise, 10 kHz to 3 MHz (uV rms) | at most 80 | 52.6 | 41.3 | 65.9 | extracted conveyor and OTA |
 | analog power (mW) | at most 0.4, tt | 0.283 | | | extracted conveyor and OTA |
 | phase margin, xp / xn loop (deg) | at least 45 | 57.2 / 49.6 | 62.9 / 47.8 | 52.4 / 53.8 | extracted conveyor and OTA |
@@ -79,7 +79,9 @@ parameter of the model's gm law), the second pass of the search deciding with th
 
 - `sweeps/crossings.md` (`make crossings`, 1795caa): Q stays inside its row at all four crossings, from 0.7006
   to 1.3959, but is 1 % inside it at only the hot and cold crossings. The hot crossing locks two codes below its
-  ideal code, and the supply rejection at ss_cold_rc_low is 41.9 dB. Every other row is met.
+  ideal code, and the supply rejection at ss_cold_rc_low is 41.9 dB. Every other row is met. Q is read at the
+  v3 pin with vcm driven through 100 Ohm. With vcm from a stiff source, or referred to a 100 Ohm source ahead
+  of v3, Q at ff, 85 C with high R and C falls below 0.7 and fails its row.
 - `sweeps/mismatch.md` (samples 1 to 3 at tt, both crossings and the two ends of Q): 4 of 15 samples miss, with
   Q at 1.405, 1.425 and 0.689 on three samples at the two ends of Q and a code error of 3 on one sample at
   ff_hot_rc_high. The sweep was stopped after sample 3.
