@@ -267,8 +267,8 @@ the release 2 plan against it. The findings keep that review's numbers.
      - New rows use benches that CI already runs, and the sweeps are make targets.
      - the CI time in the README
    * - 37
-     - The datasheet left out that f0 drifts with temperature after the search, that Q needs vcm through
-       100 Ohm and that THD is met on bp only.
+     - The datasheet omitted f0's temperature drift after the search, Q's need for vcm through 100 Ohm,
+       and THD met on bp only.
      - misleads the integrator
-     - The datasheet and README state these conditions.
-     - no committed record
+     - Stated in the datasheet and README.
+     - not yet covered by any bench
